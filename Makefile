@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# Makefile : build, simulate and check the ingrot phase modulator
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CELLS   := ingrot_div2 ingrot_sel ingrot_interp ingrot_buf ingrot_bias
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist
+
+all: netlist
+
+# Leaf netlists
+netlist: $(NETLISTS) build/rtl/ingrot_ctrl.vvp
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# Leaf netlists with their top line made a real subcircuit, for block benches
+build/xschem/%.sub: build/xschem/%.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^[^*]/s/^\*+/+/' $< > $@
+
+# Logic for the benches' d_cosim
+build/rtl/ingrot_ctrl.vvp: rtl/ingrot_ctrl.sv benches/ingrot_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/ingrot_ctrl_cosim.sv rtl/ingrot_ctrl.sv
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+.PHONY: test check demo
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR
+check: test
+	@mkdir -p build
+	signoff run signoff/ingrot.toml 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+	@echo "== signoff/pending"
+	@grep -v '^\s*$$' signoff/pending
+
+# whole chain at typical, phase against code
+demo: netlist
+	signoff sim signoff/ingrot.toml chain --corner tt --at segment=0,1,2,3
+	$(PYTHON) doc/plot_chain.py build/signoff/ingrot.sim.chain/spec/chain doc/chain_phase.png

@@ -1,0 +1,25 @@
+ingrot power: supply and bias power with the code changing at every update
+* ---------------------------------------------------------------------------
+* power.sp : average power over 20 ns of code updates
+* ---------------------------------------------------------------------------
+
+.param trim=4
+
+.include ingrot_ip.inc
+.include stimulus/power_codes.inc
+.include divider_state.inc
+
+* supply and trim
+* The bias source hangs from vdd, so i(vvdd) carries the ibias current too.
+vvdd vdd 0 {vdd}
+vtrim0 trim0 0 {vdd*bit(trim,0)}
+vtrim1 trim1 0 {vdd*bit(trim,1)}
+vtrim2 trim2 0 {vdd*bit(trim,2)}
+
+.option method=gear reltol=1e-4
+.save i(vvdd)
+.tran 2p 32.25n 0 10p
+
+* edges 3 to 8 launch five new codes inside the window
+.meas tran supply_current avg i(vvdd) from=12.2n to=32.2n
+.meas tran power_mw param='-supply_current*vdd*1e3'

@@ -1,0 +1,28 @@
+ingrot settling: phase settling after code steps, logic in the loop
+* ---------------------------------------------------------------------------
+* settling.sp : settling time of full-quadrant code steps
+* ---------------------------------------------------------------------------
+
+.param trim=4
+
+.include ingrot_ip.inc
+.include stimulus/settling_codes.inc
+.include divider_state.inc
+
+* supply and trim
+vvdd vdd 0 {vdd}
+vtrim0 trim0 0 {vdd*bit(trim,0)}
+vtrim1 trim1 0 {vdd*bit(trim,1)}
+vtrim2 trim2 0 {vdd*bit(trim,2)}
+
+* nine codes of two updates each after the reset synchronizer
+.option method=gear reltol=1e-4
+.save v(out) v(xdut.qp) v(xdut.qn)
+.tran 2p 80.25n 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settling.txt v(out) v(xdut.qp) v(xdut.qn)
+.endc
