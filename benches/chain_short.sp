@@ -1,29 +1,0 @@
-ingrot chain: whole IP with its logic over one segment of the code sequence
-* ---------------------------------------------------------------------------
-* chain.sp : phase error and swing over 32 codes at the update rate
-* ---------------------------------------------------------------------------
-
-.param segment=0
-.param trim=4
-
-.include ingrot_ip.inc
-.include stimulus/chain_codes.inc
-.include divider_state.inc
-
-* supply and trim
-vvdd vdd 0 {vdd}
-vtrim0 trim0 0 {vdd*bit(trim,0)}
-vtrim1 trim1 0 {vdd*bit(trim,1)}
-vtrim2 trim2 0 {vdd*bit(trim,2)}
-
-* 35 update edges: reset synchronizer, lead-in slot, 32 slots
-.option method=gear reltol=1e-4
-.save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 6n 0 10p
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata chain.txt v(out) v(xdut.qp) v(xdut.qn)
-.endc
