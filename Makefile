@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := ingrot_div2 ingrot_sel ingrot_interp ingrot_buf ingrot_bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS = $(CELLS:%=build/xschem/%.spice)
+NETLISTS = $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/%.sub)
 
 .PHONY: all netlist
 
@@ -48,4 +48,4 @@ check: test
 # whole chain at typical, phase against code
 demo: netlist
 	signoff sim signoff/ingrot.toml chain --corner tt --at segment=0,1,2,3
-	$(PYTHON) doc/plot_chain.py build/signoff/ingrot.sim.chain/spec/chain doc/chain_phase.png
+	$(PYTHON) scripts/plot_chain.py build/signoff/ingrot.sim.chain/spec/chain doc/chain_phase.png "chain at tt, make demo"

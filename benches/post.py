@@ -67,7 +67,10 @@ def chain(folder, vdd, segment):
     phases, codes, swings = [], [], []
     for slot in range(32):
         stop = timing.edge(timing.FIRST_SAMPLE + 2 + slot, timing.CHAIN_PERIOD)
-        phases.append(phase.edge_phase(phase.last_edge(edges, stop)))
+        last = phase.last_edge(edges, stop)
+        if last < stop - phase.CARRIER_PERIOD:
+            raise MeasurementError(f"slot {slot}: no rising edge in the last carrier period")
+        phases.append(phase.edge_phase(last))
         codes.append(timing.chain_code(32 * segment + slot))
         swings.append(swing_pct(wave, vdd, stop - 1e-9, stop))
     deviation = phase.deviations(phases, codes) / LSB_DEG
@@ -142,7 +145,7 @@ def main():
     parser.add_argument("bench", choices=["chain", "dnl", "settling", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--segment", type=int, default=os.environ.get("SIGNOFF_SEGMENT"))
+    parser.add_argument("--segment", type=float, default=os.environ.get("SIGNOFF_SEGMENT"))
     args = parser.parse_args()
     if args.vdd is None:
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
@@ -151,7 +154,9 @@ def main():
         if args.bench == "chain":
             if args.segment is None:
                 parser.error("chain needs --segment or SIGNOFF_SEGMENT")
-            chain(folder, args.vdd, args.segment)
+            if args.segment != int(args.segment):
+                parser.error(f"segment {args.segment} is not a whole number")
+            chain(folder, args.vdd, int(args.segment))
         else:
             {"dnl": dnl, "settling": settling, "startup": startup}[args.bench](folder, args.vdd)
     except MeasurementError as error:

@@ -128,7 +128,12 @@ def choose_trim(skew):
 
 
 def figures(log):
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(edge_\w+|chosen_trim)\s*=\s*(\S+)", log)}
+    values = {}
+    for name, value in re.findall(r"(?m)^(edge_\w+|chosen_trim)\s*=\s*(\S+)", log):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"quadrature: {name} = {value} is not a number") from None
     wanted = [f"edge_{trim}_{index}" for trim in ("3", "4", "chosen") for index in range(4)] + ["chosen_trim"]
     missing = [name for name in wanted if name not in values]
     if missing:

@@ -4,11 +4,64 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
+import sys
 
 Z1, Z2 = 0.34, 0.38
+RSH, RHEAD = 260.0, 35.0
+CMIM = 1.5
 PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
          ("ipin", "ib"), ("opin", "out")]
 
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+# Mirror fingers are 2 um at L=0.5u, 10 uA each off the 40 uA diode.
+
+FINGER      = 1.2
+TAIL_L      = 0.3
+LIN_FINGERS = 10        # 100 uA per linear-stage side
+LIN_PAIR    = (8.0, 0.3, 2)
+LIN_RS      = 2000.0
+LIN_RL      = (4700.0, 7500.0)  # stage 2 is loaded by Rb as well
+LIN_RG      = (0.0, 0.0) # gate resistors of stages 1 and 2
+LIN_CAP     = 0.0       # differential pole capacitor, fF
+LIN_CN      = 5.0       # fF, cancels the pair overlap capacitance
+PFINGER     = 1.6       # PMOS bleed fingers, 10 uA each
+BLEED_L     = 0.2
+BLEED       = (5, 7)    # 10 uA fingers per side
+BLEED_REF   = 2         # 20 uA into the PMOS diode
+
+COUPLE_C    = 40.0      # fF
+COUPLE_R    = 12500.0
+POLE_R      = 0.0       # series into the limiter gate
+POLE_C      = 5.0       # fF, differential across the limiter gates
+REF_R       = 20000.0   # 10 uA, vref 0.2 V below vdd
+REF_C       = 0.0       # fF, vref to vdd
+VM_C        = 0.0       # fF, replica node to vss
+
+LIM_FINGERS = 10        # 100 uA per limiting stage
+LIM_PAIR    = (4.0, 0.13, 1)
+LIM_RL      = 4500.0
+LIM_CS      = 75.0      # fF between the split sources
+LIM_SPLIT   = (False, True, True, True, False)
+LAST_RL     = 4000.0    # Rx loads the last stage as well
+LAST_FINGERS = 15
+LAST_PAIR   = (6.0, 0.13, 1)
+
+CONV_C      = 60.0      # fF into each inverter
+CONV_RF     = 20000.0   # 0.5 ns with CONV_C
+CONV_INV    = (1.0, 2.0)
+REPLICA     = (0.3, 0.6)
+CONV_KEEP   = None
+CHAIN       = ((1.0, 2.0), (2.0, 4.0), (5.0, 10.0))
+
+WIRES = {"cw_o2p": ("o2p", 5), "cw_o2n": ("o2n", 5), "cw_l5p": ("l5p", 3),
+         "cw_l5n": ("l5n", 3), "cw_out": ("out", 5)}
+
+
+# ---------------------------------------------------------------------------
+# Geometry helpers
+# ---------------------------------------------------------------------------
 
 def junctions(width, fingers):
     finger = width / fingers
@@ -26,6 +79,14 @@ def junctions(width, fingers):
     return source, drain, source_perimeter, drain_perimeter
 
 
+def rppd_length(ohms, width):
+    return max(0.5, round((ohms - 2 * RHEAD / width) / RSH * width, 2))
+
+
+def mim_side(femto):
+    return round((femto / CMIM) ** 0.5, 2)
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -41,146 +102,191 @@ def mos(name, kind, d, g, s, w, l, ng=1, why=""):
     D.append((name, kind, d, g, s, w, l, ng, why))
 
 
-def res(name, p, m, w, l, why=""):
-    D.append((name, "r", p, m, w, l, why))
+def res(name, p, m, ohms, width=0.5, why=""):
+    D.append((name, "r", p, m, width, rppd_length(ohms, width), why))
 
 
-def mim(name, c0, c1, w, l, why=""):
-    D.append((name, "c", c0, c1, w, l, why))
+def mim(name, c0, c1, femto, why=""):
+    side = mim_side(femto)
+    D.append((name, "c", c0, c1, side, side, why))
 
 
-def wire(name, p, m, value, why=""):
-    D.append((name, "cw", p, m, value, why))
+def wire(name, p, m, femto, why=""):
+    D.append((name, "cw", p, m, f"{femto}f", why))
 
 
-# bias
-mos("Mb0", "n", "ib", "ib", "vss", 8, 0.5, 2, "diode, 5 uA/um at L=0.5u sets every tail")
-mos("Mref", "n", "vref", "ib", "vss", 2, 0.5, 1, "10 uA into Rref")
-res("Rref", "vdd", "vref", 0.5, 28, "15 k, vref 0.15 V below vdd")
+def tail(name, drain, fingers, why=""):
+    mos(name, "n", drain, "ib", "vss", round(FINGER * fingers, 3), TAIL_L, fingers, why)
 
-# linear stage 1
-res("Rip", "inp", "ip", 0.5, 7.6, "4 k with the pair gate, cancels the degeneration zero")
-res("Rin", "inn", "in", 0.5, 7.6, "4 k")
-mos("M1p", "n", "o1n", "ip", "s1p", 12, 0.13, 2, "wide for headroom at vdd-0.3 V input")
-mos("M1n", "n", "o1p", "in", "s1n", 12, 0.13, 2, "matched to M1p")
-mos("Mt1p", "n", "s1p", "ib", "vss", 15, 0.5, 4, "75 uA")
-mos("Mt1n", "n", "s1n", "ib", "vss", 15, 0.5, 4, "75 uA")
-res("Rs1", "s1p", "s1n", 0.5, 27, "14 k, linear to 0.6 V input")
-res("R1p", "vdd", "o1p", 1, 10.1, "2.7 k, 0.2 V drop")
-res("R1n", "vdd", "o1n", 1, 10.1, "2.7 k")
-mim("C1p", "o1p", "vss", 4, 4, "pole two")
-mim("C1n", "o1n", "vss", 4, 4, "pole two")
 
-# linear stage 2
-mos("M2p", "n", "o2n", "o1p", "s2p", 8, 0.13, 2, "")
-mos("M2n", "n", "o2p", "o1n", "s2n", 8, 0.13, 2, "")
-mos("Mt2p", "n", "s2p", "ib", "vss", 15, 0.5, 4, "75 uA")
-mos("Mt2n", "n", "s2n", "ib", "vss", 15, 0.5, 4, "75 uA")
-res("Rs2", "s2p", "s2n", 1, 2.8, "0.8 k")
-res("R2p", "vdd", "o2p", 1, 17.8, "4.7 k, 0.35 V drop, AC coupled after")
-res("R2n", "vdd", "o2n", 1, 17.8, "4.7 k")
-mim("C2p", "o2p", "vss", 4, 4, "pole three")
-mim("C2n", "o2n", "vss", 4, 4, "pole three")
+def devices():
+    D.clear()
 
-# AC coupling
-mim("Ccp", "o2p", "cp", 6.3, 6.3, "60 fF, 0.5 ns with Rbp")
-mim("Ccn", "o2n", "cn", 6.3, 6.3, "60 fF")
-res("Rbp", "cp", "vref", 0.5, 15, "8 k to vref")
-res("Rbn", "cn", "vref", 0.5, 15, "8 k")
-res("Rfp", "cp", "gp", 0.5, 7.6, "4 k with the gate, fourth pole")
-res("Rfn", "cn", "gn", 0.5, 7.6, "4 k")
+    # bias
+    tail("Mb", "ib", 4, "diode, 10 uA per 2 um finger")
+    tail("Mref", "vref", 1, "10 uA into Rref")
+    res("Rref", "vdd", "vref", REF_R, why="limiter gate bias below vdd")
+    if REF_C:
+        mim("Cref", "vdd", "vref", REF_C, "")
+    tail("Mbr", "pb", BLEED_REF, "PMOS bleed reference")
+    mos("Mpd", "p", "pb", "pb", "vdd", PFINGER * BLEED_REF, BLEED_L, BLEED_REF, "bleed diode")
 
-# limiting stage 1
-mos("M3p", "n", "l1n", "gp", "s3", 2, 0.13, 1, "")
-mos("M3n", "n", "l1p", "gn", "s3", 2, 0.13, 1, "")
-mos("Mt3", "n", "s3", "ib", "vss", 12, 0.5, 2, "60 uA")
-res("R3p", "vdd", "l1p", 0.5, 19.2, "10 k, gain 2.2")
-res("R3n", "vdd", "l1n", 0.5, 19.2, "10 k")
+    # linear stages
+    w, l, ng = LIN_PAIR
+    for stage, (inp, inn) in ((1, ("inp", "inn")), (2, ("o1p", "o1n"))):
+        op, on = f"o{stage}p", f"o{stage}n"
+        sp, sn = f"s{stage}p", f"s{stage}n"
+        if LIN_RG[stage - 1]:
+            res(f"Rg{stage}p", inp, f"g{stage}p", LIN_RG[stage - 1], why="pole on the degeneration zero")
+            res(f"Rg{stage}n", inn, f"g{stage}n", LIN_RG[stage - 1], why="")
+            inp, inn = f"g{stage}p", f"g{stage}n"
+        mos(f"M{stage}p", "n", on, inp, sp, w, l, ng, "L=0.3u for threshold headroom")
+        mos(f"M{stage}n", "n", op, inn, sn, w, l, ng, "")
+        tail(f"Mt{stage}p", sp, LIN_FINGERS, "split tail")
+        tail(f"Mt{stage}n", sn, LIN_FINGERS, "")
+        res(f"Rs{stage}", sp, sn, LIN_RS, why="degeneration")
+        load, bleed = LIN_RL[stage - 1], BLEED[stage - 1]
+        res(f"R{stage}p", "vdd", op, load, why="load")
+        res(f"R{stage}n", "vdd", on, load, why="")
+        mos(f"Mk{stage}p", "p", op, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "bleed keeps the load drop small")
+        mos(f"Mk{stage}n", "p", on, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "")
+        if LIN_CN:
+            mim(f"Cn{stage}p", inp, op, LIN_CN, "neutralises Cgd of the opposite device")
+            mim(f"Cn{stage}n", inn, on, LIN_CN, "")
+        if LIN_CAP:
+            mim(f"C{stage}", op, on, LIN_CAP, "pole trim")
 
-# limiting stage 2
-mos("M4p", "n", "l2n", "l1p", "s4", 2, 0.13, 1, "")
-mos("M4n", "n", "l2p", "l1n", "s4", 2, 0.13, 1, "")
-mos("Mt4", "n", "s4", "ib", "vss", 12, 0.5, 2, "60 uA")
-res("R4p", "vdd", "l2p", 0.5, 19.2, "10 k")
-res("R4n", "vdd", "l2n", 0.5, 19.2, "10 k")
+    # coupling into the limiter
+    cp, cn = ("cp", "cn") if POLE_R else ("gp", "gn")
+    mim("Ccp", "o2p", cp, COUPLE_C, "large against the limiter gate")
+    mim("Ccn", "o2n", cn, COUPLE_C, "")
+    res("Rbp", cp, "vref", COUPLE_R, why="0.5 ns with Ccp")
+    res("Rbn", cn, "vref", COUPLE_R, why="")
+    if POLE_R:
+        res("Rpp", "cp", "gp", POLE_R, why="fourth pole with the gate")
+        res("Rpn", "cn", "gn", POLE_R, why="")
+        if POLE_C:
+            mim("Cp", "gp", "gn", POLE_C, "")
 
-# limiting stage 3
-mos("M9p", "n", "l3n", "l2p", "s9", 2, 0.13, 1, "")
-mos("M9n", "n", "l3p", "l2n", "s9", 2, 0.13, 1, "")
-mos("Mt9", "n", "s9", "ib", "vss", 12, 0.5, 2, "60 uA")
-res("R9p", "vdd", "l3p", 0.5, 19.2, "10 k")
-res("R9n", "vdd", "l3n", 0.5, 19.2, "10 k")
+    # limiting stages
+    inputs = ("gp", "gn")
+    for stage, split in enumerate(LIM_SPLIT, 1):
+        op, on = f"l{stage}p", f"l{stage}n"
+        last = stage == len(LIM_SPLIT)
+        w, l, ng = LAST_PAIR if last else LIM_PAIR
+        fingers = LAST_FINGERS if last else LIM_FINGERS
+        if split:
+            sp, sn = f"t{stage}p", f"t{stage}n"
+            mos(f"M{stage + 2}p", "n", on, inputs[0], sp, w, l, ng, "")
+            mos(f"M{stage + 2}n", "n", op, inputs[1], sn, w, l, ng, "")
+            tail(f"Mt{stage + 2}p", sp, (fingers + 1) // 2, "split tail")
+            tail(f"Mt{stage + 2}n", sn, (fingers + 1) // 2, "")
+            mim(f"Cs{stage + 2}", sp, sn, LIM_CS, "high-pass against the load pole")
+        else:
+            mos(f"M{stage + 2}p", "n", on, inputs[0], f"t{stage}", w, l, ng, "")
+            mos(f"M{stage + 2}n", "n", op, inputs[1], f"t{stage}", w, l, ng, "")
+            tail(f"Mt{stage + 2}", f"t{stage}", fingers, "")
+        load = LAST_RL if last else LIM_RL
+        res(f"R{stage + 2}p", "vdd", op, load, why="")
+        res(f"R{stage + 2}n", "vdd", on, load, why="")
+        inputs = (op, on)
 
-# differential to CMOS
-mos("M5p", "n", "dout", "l3p", "s5", 3, 0.13, 1, "")
-mos("M5n", "n", "dm", "l3n", "s5", 3, 0.13, 1, "")
-mos("Mt5", "n", "s5", "ib", "vss", 16, 0.5, 4, "80 uA")
-mos("M6m", "p", "dm", "dm", "vdd", 3, 0.13, 1, "")
-mos("M6o", "p", "dout", "dm", "vdd", 3, 0.13, 1, "")
+    # differential to CMOS
+    wn, wp = CONV_INV
+    rn, rp = REPLICA
+    mos("Mrn", "n", "vm", "vm", "vss", rn, 0.13, 1, "replica sets the inverter threshold")
+    mos("Mrp", "p", "vm", "vm", "vdd", rp, 0.13, 1, "")
+    if VM_C:
+        mim("Cvm", "vm", "vss", VM_C, "")
+    for side, source, x, y in (("p", inputs[0], "xp", "yp"), ("n", inputs[1], "xn", "yn")):
+        mim(f"Cx{side}", source, x, CONV_C, "")
+        res(f"Rx{side}", "vm", x, CONV_RF, why="bias at the replica threshold")
+        mos(f"Mxn{side}", "n", y, x, "vss", wn, 0.13, 1, "")
+        mos(f"Mxp{side}", "p", y, x, "vdd", wp, 0.13, 1, "")
+    if CONV_KEEP:
+        kn, kp, kl = CONV_KEEP
+        mos("Mkn1", "n", "yn", "yp", "vss", kn, kl, 1, "weak cross-coupling")
+        mos("Mkp1", "p", "yn", "yp", "vdd", kp, kl, 1, "")
+        mos("Mkn2", "n", "yp", "yn", "vss", kn, kl, 1, "")
+        mos("Mkp2", "p", "yp", "yn", "vdd", kp, kl, 1, "")
 
-# inverters
-mos("M7n", "n", "x7", "dout", "vss", 0.5, 0.13, 1, "")
-mos("M7p", "p", "x7", "dout", "vdd", 1, 0.13, 1, "")
-mos("M8n", "n", "x8", "x7", "vss", 1.2, 0.13, 1, "")
-mos("M8p", "p", "x8", "x7", "vdd", 2.4, 0.13, 1, "")
-mos("M10n", "n", "out", "x8", "vss", 3, 0.13, 1, "50 fF load")
-mos("M10p", "p", "out", "x8", "vdd", 6, 0.13, 2, "50 fF load")
-wire("cw_out", "out", "vss", "5f", "route to the out pin")
+    # output chain, out rises with inp-inn
+    nets = ["yp", "z1", "z2", "out"][-len(CHAIN) - 1:] if len(CHAIN) % 2 else ["yn", "z1", "out"]
+    for index, (wn, wp) in enumerate(CHAIN):
+        mos(f"Mon{index + 1}", "n", nets[index + 1], nets[index], "vss", wn, 0.13, 1 if wn < 4 else 2, "")
+        mos(f"Mop{index + 1}", "p", nets[index + 1], nets[index], "vdd", wp, 0.13, 1 if wp < 4 else 2, "")
+    wn, wp = CHAIN[0]
+    other = "yn" if nets[0] == "yp" else "yp"
+    mos("Mdn", "n", "zd", other, "vss", wn, 0.13, 1, f"dummy load for {other}")
+    mos("Mdp", "p", "zd", other, "vdd", wp, 0.13, 1 if wp < 4 else 2, "")
+
+    for name, (net, femto) in WIRES.items():
+        wire(name, net, "vss", femto)
+    return D
 
 
 # ---------------------------------------------------------------------------
 # Schematic text
 # ---------------------------------------------------------------------------
-lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-lines.append("T {----------------------------------------\ningrot_buf.sch : interpolator sum to CMOS carrier\n----------------------------------------} 0 -400 0 0 0.4 0.4 {}")
-lines.append("T {Generated by xschem/gen_ingrot_buf.py} 0 -220 0 0 0.3 0.3 {}")
-for index, (kind, label) in enumerate(PORTS):
-    lines.append(f"C {{{kind}.sym}} {-200} {index * 40} 0 0 {{name=p{index + 1} lab={label}}}")
 
-counter = [0]
+def schematic():
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append("T {----------------------------------------\ningrot_buf.sch : interpolator sum to "
+                 "CMOS carrier\n----------------------------------------} 0 -400 0 0 0.4 0.4 {}")
+    lines.append("T {Generated by xschem/gen_ingrot_buf.py} 0 -220 0 0 0.3 0.3 {}")
+    for index, (kind, label) in enumerate(PORTS):
+        lines.append(f"C {{{kind}.sym}} {-200} {index * 40} 0 0 {{name=p{index + 1} lab={label}}}")
+
+    counter = [0]
+
+    def label(x, y, net):
+        counter[0] += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{counter[0]} lab={net}}}")
+
+    for index, device in enumerate(devices()):
+        x = (index % 8) * 400
+        y = (index // 8) * 300
+        name, kind = device[0], device[1]
+        if kind in ("n", "p"):
+            _, _, d, g, s, w, l, ng, why = device
+            source, drain, source_perimeter, drain_perimeter = junctions(w, ng)
+            model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+            symbol = "nmos4" if kind == "n" else "pmos4"
+            body = "vss" if kind == "n" else "vdd"
+            lines.append(
+                f"C {{xschem/sym/{symbol}.sym}} {x} {y} 0 0 {{name={name} l={l}u w={number(w)}u ng={ng} m=1 "
+                f"as={number(source)}p ad={number(drain)}p ps={number(source_perimeter)}u "
+                f"pd={number(drain_perimeter)}u model={model} spiceprefix=X}}")
+            label(x + 20, y - 30, d)
+            label(x - 20, y, g)
+            label(x + 20, y + 30, s)
+            label(x + 20, y, body)
+        elif kind == "r":
+            _, _, p, m, w, l, why = device
+            lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w}e-6 l={l}e-6 model=rppd "
+                         f"body=vss spiceprefix=X b=0 m=1}}")
+            label(x, y - 30, p)
+            label(x, y + 30, m)
+        elif kind == "c":
+            _, _, c0, c1, w, l, why = device
+            lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w}e-6 "
+                         f"l={l}e-6 m=1 spiceprefix=X}}")
+            label(x, y - 30, c0)
+            label(x, y + 30, c1)
+        else:
+            _, _, p, m, value, why = device
+            lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
+            label(x, y - 30, p)
+            label(x, y + 30, m)
+        if why:
+            lines.append(f"T {{{why}}} {x + 40} {y + 50} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
 
 
-def label(x, y, net):
-    counter[0] += 1
-    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{counter[0]} lab={net}}}")
+def write(path=None):
+    path = pathlib.Path(path) if path else pathlib.Path(__file__).resolve().with_name("ingrot_buf.sch")
+    path.write_text(schematic())
 
 
-for index, device in enumerate(D):
-    x = (index % 8) * 400
-    y = (index // 8) * 300
-    name, kind = device[0], device[1]
-    if kind in ("n", "p"):
-        _, _, d, g, s, w, l, ng, why = device
-        source, drain, source_perimeter, drain_perimeter = junctions(w, ng)
-        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-        symbol = "nmos4" if kind == "n" else "pmos4"
-        body = "vss" if kind == "n" else "vdd"
-        lines.append(
-            f"C {{xschem/sym/{symbol}.sym}} {x} {y} 0 0 {{name={name} l={l}u w={number(w)}u ng={ng} m=1 "
-            f"as={number(source)}p ad={number(drain)}p ps={number(source_perimeter)}u "
-            f"pd={number(drain_perimeter)}u model={model} spiceprefix=X}}")
-        label(x + 20, y - 30, d)
-        label(x - 20, y, g)
-        label(x + 20, y + 30, s)
-        label(x + 20, y, body)
-    elif kind == "r":
-        _, _, p, m, w, l, why = device
-        lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w}e-6 l={l}e-6 model=rppd "
-                     f"body=vss spiceprefix=X b=0 m=1}}")
-        label(x, y - 30, p)
-        label(x, y + 30, m)
-    elif kind == "c":
-        _, _, c0, c1, w, l, why = device
-        lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w}e-6 "
-                     f"l={l}e-6 m=1 spiceprefix=X}}")
-        label(x, y - 30, c0)
-        label(x, y + 30, c1)
-    else:
-        _, _, p, m, value, why = device
-        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
-        label(x, y - 30, p)
-        label(x, y + 30, m)
-    if why:
-        lines.append(f"T {{{why}}} {x + 40} {y + 50} 0 0 0.2 0.2 {{}}")
-
-pathlib.Path(__file__).resolve().with_name("ingrot_buf.sch").write_text("\n".join(lines) + "\n")
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else None)
