@@ -19,9 +19,9 @@ PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
 
 FINGER      = 1.2
 TAIL_L      = 0.3
-LIN_FINGERS = 10        # 100 uA per linear-stage side
-LIN_PAIR    = (8.0, 0.3, 2)
-LIN_RS      = 2000.0
+LIN_FINGERS = (10, 10)  # 100 uA per linear-stage side
+LIN_PAIR    = ((8.0, 0.3, 2), (8.0, 0.3, 2))
+LIN_RS      = (2000.0, 2000.0)
 LIN_RL      = (4700.0, 7500.0)  # stage 2 is loaded by Rb as well
 LIN_RG      = (0.0, 0.0) # gate resistors of stages 1 and 2
 LIN_CAP     = 0.0       # differential pole capacitor, fF
@@ -37,26 +37,23 @@ POLE_R      = 0.0       # series into the limiter gate
 POLE_C      = 5.0       # fF, differential across the limiter gates
 REF_R       = 20000.0   # 10 uA, vref 0.2 V below vdd
 REF_C       = 0.0       # fF, vref to vdd
-VM_C        = 0.0       # fF, replica node to vss
 
-LIM_FINGERS = 10        # 100 uA per limiting stage
-LIM_PAIR    = (4.0, 0.13, 1)
-LIM_RL      = 4500.0
-LIM_CS      = 75.0      # fF between the split sources
-LIM_SPLIT   = (False, True, True, True, False)
-LAST_RL     = 4000.0    # Rx loads the last stage as well
-LAST_FINGERS = 15
-LAST_PAIR   = (6.0, 0.13, 1)
+# Limiting stages: tail fingers, pair width, load, high-pass source capacitor (fF)
+LIMITER     = ((10, 5.0, 5500.0, 0.0),
+               (10, 5.0, 5500.0, 50.0),
+               (10, 5.0, 5500.0, 50.0),
+               (10, 5.0, 5500.0, 50.0),
+               (10, 4.0, 4000.0, 0.0))
 
-CONV_C      = 60.0      # fF into each inverter
-CONV_RF     = 20000.0   # 0.5 ns with CONV_C
-CONV_INV    = (1.0, 2.0)
-REPLICA     = (0.3, 0.6)
-CONV_KEEP   = None
-CHAIN       = ((1.0, 2.0), (2.0, 4.0), (5.0, 10.0))
+CONV_C      = 60.0      # fF into each inverter gate
+CONV_RB     = 20000.0   # gate bias resistors
+CONV_INV    = (2.0, 4.0)
+CONV_RATIO  = 5         # inverter to replica width, 10 uA replicas
+CONV_KEEP   = None      # (wn, wp, l) of cross-coupled keepers
+CHAIN       = ((1.5, 2.0), (6.0, 8.0))
 
-WIRES = {"cw_o2p": ("o2p", 5), "cw_o2n": ("o2n", 5), "cw_l5p": ("l5p", 3),
-         "cw_l5n": ("l5n", 3), "cw_out": ("out", 5)}
+WIRES = {"cw_o2p": ("o2p", 5), "cw_o2n": ("o2n", 5), "cw_cmlp": ("cmlp", 3),
+         "cw_cmln": ("cmln", 3), "cw_out": ("out", 5)}
 
 
 # ---------------------------------------------------------------------------
@@ -132,27 +129,27 @@ def devices():
     mos("Mpd", "p", "pb", "pb", "vdd", PFINGER * BLEED_REF, BLEED_L, BLEED_REF, "bleed diode")
 
     # linear stages
-    w, l, ng = LIN_PAIR
     for stage, (inp, inn) in ((1, ("inp", "inn")), (2, ("o1p", "o1n"))):
         op, on = f"o{stage}p", f"o{stage}n"
         sp, sn = f"s{stage}p", f"s{stage}n"
+        w, l, ng = LIN_PAIR[stage - 1]
         if LIN_RG[stage - 1]:
             res(f"Rg{stage}p", inp, f"g{stage}p", LIN_RG[stage - 1], why="pole on the degeneration zero")
             res(f"Rg{stage}n", inn, f"g{stage}n", LIN_RG[stage - 1], why="")
             inp, inn = f"g{stage}p", f"g{stage}n"
         mos(f"M{stage}p", "n", on, inp, sp, w, l, ng, "L=0.3u for threshold headroom")
         mos(f"M{stage}n", "n", op, inn, sn, w, l, ng, "")
-        tail(f"Mt{stage}p", sp, LIN_FINGERS, "split tail")
-        tail(f"Mt{stage}n", sn, LIN_FINGERS, "")
-        res(f"Rs{stage}", sp, sn, LIN_RS, why="degeneration")
+        tail(f"Mt{stage}p", sp, LIN_FINGERS[stage - 1], "split tail")
+        tail(f"Mt{stage}n", sn, LIN_FINGERS[stage - 1], "")
+        res(f"Rs{stage}", sp, sn, LIN_RS[stage - 1], why="degeneration")
         load, bleed = LIN_RL[stage - 1], BLEED[stage - 1]
         res(f"R{stage}p", "vdd", op, load, why="load")
         res(f"R{stage}n", "vdd", on, load, why="")
         mos(f"Mk{stage}p", "p", op, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "bleed keeps the load drop small")
         mos(f"Mk{stage}n", "p", on, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "")
         if LIN_CN:
-            mim(f"Cn{stage}p", inp, op, LIN_CN, "neutralises Cgd of the opposite device")
-            mim(f"Cn{stage}n", inn, on, LIN_CN, "")
+            mim(f"Cn{stage}p", inp, op, LIN_CN * w / 8, "neutralises Cgd of the opposite device")
+            mim(f"Cn{stage}n", inn, on, LIN_CN * w / 8, "")
         if LIN_CAP:
             mim(f"C{stage}", op, on, LIN_CAP, "pole trim")
 
@@ -170,39 +167,39 @@ def devices():
 
     # limiting stages
     inputs = ("gp", "gn")
-    for stage, split in enumerate(LIM_SPLIT, 1):
-        op, on = f"l{stage}p", f"l{stage}n"
-        last = stage == len(LIM_SPLIT)
-        w, l, ng = LAST_PAIR if last else LIM_PAIR
-        fingers = LAST_FINGERS if last else LIM_FINGERS
-        if split:
+    for stage, (fingers, width, load, source_cap) in enumerate(LIMITER, 1):
+        last = stage == len(LIMITER)
+        op, on = ("cmlp", "cmln") if last else (f"l{stage}p", f"l{stage}n")
+        name = stage + 2
+        if source_cap:
             sp, sn = f"t{stage}p", f"t{stage}n"
-            mos(f"M{stage + 2}p", "n", on, inputs[0], sp, w, l, ng, "")
-            mos(f"M{stage + 2}n", "n", op, inputs[1], sn, w, l, ng, "")
-            tail(f"Mt{stage + 2}p", sp, (fingers + 1) // 2, "split tail")
-            tail(f"Mt{stage + 2}n", sn, (fingers + 1) // 2, "")
-            mim(f"Cs{stage + 2}", sp, sn, LIM_CS, "high-pass against the load pole")
+            mos(f"M{name}p", "n", on, inputs[0], sp, width, 0.13, 1, "")
+            mos(f"M{name}n", "n", op, inputs[1], sn, width, 0.13, 1, "")
+            tail(f"Mt{name}p", sp, (fingers + 1) // 2, "split tail")
+            tail(f"Mt{name}n", sn, (fingers + 1) // 2, "")
+            mim(f"Cs{name}", sp, sn, source_cap, "high-pass against the load pole")
         else:
-            mos(f"M{stage + 2}p", "n", on, inputs[0], f"t{stage}", w, l, ng, "")
-            mos(f"M{stage + 2}n", "n", op, inputs[1], f"t{stage}", w, l, ng, "")
-            tail(f"Mt{stage + 2}", f"t{stage}", fingers, "")
-        load = LAST_RL if last else LIM_RL
-        res(f"R{stage + 2}p", "vdd", op, load, why="")
-        res(f"R{stage + 2}n", "vdd", on, load, why="")
+            mos(f"M{name}p", "n", on, inputs[0], f"t{stage}", width, 0.13, 1, "")
+            mos(f"M{name}n", "n", op, inputs[1], f"t{stage}", width, 0.13, 1, "")
+            tail(f"Mt{name}", f"t{stage}", fingers, "")
+        res(f"R{name}p", "vdd", op, load, why="")
+        res(f"R{name}n", "vdd", on, load, why="")
         inputs = (op, on)
 
     # differential to CMOS
     wn, wp = CONV_INV
-    rn, rp = REPLICA
-    mos("Mrn", "n", "vm", "vm", "vss", rn, 0.13, 1, "replica sets the inverter threshold")
-    mos("Mrp", "p", "vm", "vm", "vdd", rp, 0.13, 1, "")
-    if VM_C:
-        mim("Cvm", "vm", "vss", VM_C, "")
-    for side, source, x, y in (("p", inputs[0], "xp", "yp"), ("n", inputs[1], "xn", "yn")):
+    mos("Mrn", "n", "vbn", "vbn", "vss", wn / CONV_RATIO, 0.13, 1, "NMOS gate bias, 50 uA in the inverter")
+    mos("Mrp", "p", "vbp", "vbp", "vdd", wp / CONV_RATIO, 0.13, 1, "PMOS gate bias")
+    mos("Mbn", "p", "vbn", "pb", "vdd", PFINGER, BLEED_L, 1, "10 uA")
+    tail("Mbp", "vbp", 1, "10 uA")
+    for side, source in (("p", inputs[0]), ("n", inputs[1])):
+        x, q, y = f"x{side}", f"q{side}", f"y{side}"
         mim(f"Cx{side}", source, x, CONV_C, "")
-        res(f"Rx{side}", "vm", x, CONV_RF, why="bias at the replica threshold")
+        mim(f"Cq{side}", source, q, CONV_C, "")
+        res(f"Rx{side}", "vbn", x, CONV_RB, why="")
+        res(f"Rq{side}", "vbp", q, CONV_RB, why="")
         mos(f"Mxn{side}", "n", y, x, "vss", wn, 0.13, 1, "")
-        mos(f"Mxp{side}", "p", y, x, "vdd", wp, 0.13, 1, "")
+        mos(f"Mxp{side}", "p", y, q, "vdd", wp, 0.13, 1, "")
     if CONV_KEEP:
         kn, kp, kl = CONV_KEEP
         mos("Mkn1", "n", "yn", "yp", "vss", kn, kl, 1, "weak cross-coupling")
@@ -211,7 +208,7 @@ def devices():
         mos("Mkp2", "p", "yp", "yn", "vdd", kp, kl, 1, "")
 
     # output chain, out rises with inp-inn
-    nets = ["yp", "z1", "z2", "out"][-len(CHAIN) - 1:] if len(CHAIN) % 2 else ["yn", "z1", "out"]
+    nets = ["yp", "z1", "z2", "out"] if len(CHAIN) == 3 else ["yn", "z1", "out"]
     for index, (wn, wp) in enumerate(CHAIN):
         mos(f"Mon{index + 1}", "n", nets[index + 1], nets[index], "vss", wn, 0.13, 1 if wn < 4 else 2, "")
         mos(f"Mop{index + 1}", "p", nets[index + 1], nets[index], "vdd", wp, 0.13, 1 if wp < 4 else 2, "")
