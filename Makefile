@@ -49,3 +49,8 @@ check: test
 demo: netlist
 	signoff sim signoff/ingrot.toml chain --corner tt --at segment=0,1,2,3
 	$(PYTHON) scripts/plot_chain.py build/signoff/ingrot.sim.chain/spec/chain doc/chain_phase.png "chain at tt, make demo"
+
+# Block checks of the design review, recorded in doc/block_checks.rst
+.PHONY: blocks
+blocks: netlist
+	$(PYTHON) scripts/block_checks.py

@@ -19,7 +19,7 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 * 35 update edges: reset synchronizer, lead-in slot, 32 slots
 .option method=gear reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 139.8125n 0 10p
+.tran 2p 139.8125n 0 4p
 
 .control
 set wr_singlescale

@@ -25,7 +25,7 @@ vcode6 code6 0 {vdd*bit(code,6)}
 
 .option method=gear reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 8.5n 0 10p
+.tran 2p 8.5n 0 4p
 
 * one restart a code, each from the held divider state
 .control

@@ -18,7 +18,7 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 .option method=gear reltol=1e-4
 .save i(vvdd)
-.tran 2p 32.25n 0 10p
+.tran 2p 32.25n 0 4p
 
 * edges 3 to 8 launch five new codes inside the window
 .meas tran supply_current avg i(vvdd) from=12.2n to=32.2n

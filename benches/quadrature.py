@@ -98,7 +98,7 @@ let half = v(vdd)[0]/2
         "vtrim2 trim2 0 {vdd*bit(trim,2)}",
         ".option method=gear reltol=1e-4",
         ".save v(out) v(vdd) v(xdut.qp) v(xdut.qn)",
-        f".tran 2p {STOP} 0 10p",
+        f".tran 2p {STOP} 0 4p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -18,7 +18,7 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 * nine codes of two updates each after the reset synchronizer
 .option method=gear reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 80.25n 0 10p
+.tran 2p 80.25n 0 4p
 
 .control
 set wr_singlescale

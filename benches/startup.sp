@@ -28,7 +28,7 @@ vupd_clk upd_clk 0 pulse(0 {vdd} 0.175n 50p 50p 1.95n 4n)
 
 .option method=gear reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 60n 0 10p
+.tran 2p 60n 0 4p
 
 * a settled run from the held divider state, then the ramp from 0 V
 .control
@@ -36,11 +36,11 @@ set wr_singlescale
 set wr_vecnames
 alterparam ramp = 0
 reset
-tran 2p 16n 0 10p
+tran 2p 16n 0 4p
 wrdata startup_settled.txt v(out) v(xdut.qp) v(xdut.qn)
 alterparam ramp = 1
 alterparam held = 0
 reset
-tran 2p 60n 0 10p
+tran 2p 60n 0 4p
 wrdata startup_ramp.txt v(out)
 .endc

@@ -38,8 +38,8 @@ CHECKS = [
      ["vds_clock_m", "vds_tail_m", "vds_clock_s", "vds_tail_s", "tail_overdrive", "tail_vdsat"],
      [("ss_cold", "", [])]),
     ("Operating points of the buffer stacks at ss_cold",
-     "benches/blocks/buf_op.sp",
-     ["BUFFER_OP_FIGURES"],
+     "benches/blocks/buf_stack_op.sp",
+     ["stage1_tail_vds", "stage2_tail_vds", "limiter1_tail_vds", "limiter4_tail_vds", "cml_tail_vds", "tail_vdsat"],
      [("ss_cold", "", [])]),
 ]
 
