@@ -57,17 +57,22 @@ def deck(header, netlist):
         runs += [f"alterparam trim = {trim}", "reset", "run", "let half = v(vdd)[0]/2"]
         runs += [line for line in measures if f"edge_{trim}_" in line]
         runs += [f"wrdata quadrature_{trim}.txt v(out) v(xdut.qp) v(xdut.qn)"]
-    skew = ["", "* skew of Q from the alternating boundary steps, mean of codes 3 and 4", "let skew = 0"]
+    # Each run is a plot of its own, so the skew of a run is taken while its
+    # measures are current and kept in a shell variable for the choice.
     for trim in (3, 4):
         edge = [f"edge_{trim}_{index}" for index in range(4)]
-        skew += [
+        at = runs.index(f"wrdata quadrature_{trim}.txt v(out) v(xdut.qp) v(xdut.qn)")
+        runs[at:at] = [
             f"let step0 = {edge[1]} - {edge[0]} - 4e-9",
             f"let step1 = {edge[2]} - {edge[1]} - 4e-9",
             f"let step2 = {edge[3]} - {edge[2]} - 4e-9",
             f"let step3 = {edge[0]} - {edge[3]} + 12e-9",
             *(f"let step{index} = step{index} - 400e-12*floor(step{index}/400e-12 + 0.5)" for index in range(4)),
-            "let skew = skew + (step0 - step1 + step2 - step3)/8*900e9",
+            "let skew_run = (step0 - step1 + step2 - step3)/8*900e9",
+            f"set skew_{trim} = \"$&skew_run\"",
         ]
+    skew = ["", "* skew of Q from the alternating boundary steps, mean of codes 3 and 4",
+            "let skew = $skew_3 + $skew_4"]
     choice = "\n".join(skew) + """
 let chosen = floor(3.5 - skew/0.5 + 0.5)
 if chosen lt 0

@@ -20,7 +20,15 @@ the filtered sum into a rail-to-rail edge.
 
 ## Results
 
-RESULTS_TABLE
+The whole chain runs on transistors with the logic in the loop, but it does
+not meet its rows yet. The table below is the specification table that
+`signoff run signoff/ingrot.toml` wrote (`build/signoff/ingrot/spec/table.md`)
+in the run of `.ci/run` on commit 1d9d833, 2026-12-20, on the schematics with
+estimated wire loads. Every unmet row is listed with its reason in
+`signoff/pending`, and the design failures behind them are described in
+`doc/failures/`.
+
+SPEC_TABLE
 
 ## Set-up and use
 
