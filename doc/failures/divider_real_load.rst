@@ -10,6 +10,11 @@ In the divider's block testbench, with 25 fF on each output, I and Q swung
 same outputs swung only 0.16 V (0.95 to 1.11 V), and the interpolator's pair
 gates saw about 0.15 V.
 
+At ss_cold and ss_hot the divider hardly divides at all in the chain: its Q
+output moves by 0.03 to 0.07 V and its crossings come at irregular times, so
+the divider state check of every chain segment fails at 0.4 ns (CI run of
+commit 1d9d833).
+
 Cause
 -----
 
