@@ -5,9 +5,8 @@ Quadrature bench lost its measures between runs
 Symptom
 -------
 
-In the CI run of commit 1d9d833 four of the sixteen quadrature samples that
-gave edges stopped with "the run chose trim 3, the measured steps give 1"
-(and likewise 2 against 0, 3 against 0, 4 against 6). The trim code chosen
+In the CI run of commit 1d9d833 eight of the sixteen quadrature samples
+stopped with "the run chose trim 3, the measured steps give 1" or the like. The trim code chosen
 inside ngspice did not match the one computed from the same edges afterwards.
 
 Cause
@@ -22,5 +21,7 @@ Fix
 
 The skew of each run is now computed right after its own measures and kept in
 a control-block variable, and the choice adds the two variables. The fix was
-checked on two mismatch samples at tt with ``signoff sim``; the CI run that it
-lands with is the first whole run of it.
+run on two mismatch samples at tt with ``signoff sim``. In one the two codes
+agreed (trim 1), and the other lost its edges before any choice could be made,
+so it failed as it should. The CI run that it lands with is the first whole
+run of it.
