@@ -45,4 +45,11 @@ The benches therefore run at reltol 1e-4 with a 4 ps step, which costs about
 2. Benches and CI
 =================
 
-CI_TIMES
+One run of ``.ci/run`` on a clean clone of commit 1d9d833, with an empty HOME,
+started at 14:17 on 2026-12-20 on this machine's 8 cores while two other
+simulations shared them. Its 16 chain runs of about 140 ns took 20 to
+30 minutes each, the four dnl runs (33 restarts of 8.5 ns) more than
+45 minutes each, and the 16 quadrature samples about 6 minutes each. It had
+not finished after 100 minutes, when the session had to stop, so CI's wall
+time is above 100 minutes on a shared machine. CI's aim of 30 minutes is not
+reached; the corner work has to shorten the dnl restarts or split them.

@@ -21,14 +21,22 @@ the filtered sum into a rail-to-rail edge.
 ## Results
 
 The whole chain runs on transistors with the logic in the loop, but it does
-not meet its rows yet. The table below is the specification table that
-`signoff run signoff/ingrot.toml` wrote (`build/signoff/ingrot/spec/table.md`)
-in the run of `.ci/run` on commit 1d9d833, 2026-12-20, on the schematics with
-estimated wire loads. Every unmet row is listed with its reason in
+not meet its rows yet. The table below gives what the run of `.ci/run` on a clean clone of
+commit 1d9d833 (2026-12-20) measured, on the schematics with estimated wire
+loads, read from its run folders. The power figure comes from
+`signoff sim signoff/ingrot.toml power --corner tt` on the same sources. Every unmet row is listed with its reason in
 `signoff/pending`, and the design failures behind them are described in
 `doc/failures/`.
 
-SPEC_TABLE
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | no figure: every segment loses carrier edges after a code step | not met |
+| function: phase error, 128 codes | at most 1.5 LSB | 2.85, 2.86 and 3.11 LSB in three segments at ff_cold; the fourth loses edges; at ss_cold and ss_hot the divider does not divide | not met |
+| swing: output swing into 50 fF | at least 80 % | 102.7 % in the three ff_cold segments that keep their edges | not met at tt, ss_cold, ss_hot |
+| dnl, settling, startup | 0.8 LSB, 3.3 ns, 100 ns | see `signoff/pending`; the divider fails its state check at ss_cold and ss_hot | not met |
+| quadrature: 16 samples at tt | at most 1 degree | trimmed 97.9 to 101.1 degrees in three samples; the other thirteen gave no figure | not met |
+| power at tt | at most 8 mW | 4.43 mW | met |
+| inl, agreement, logic bench, reset test, flow | | not built yet | listed in `signoff/pending` |
 
 ## Set-up and use
 
