@@ -41,6 +41,11 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: a line is not all numbers") from None
     if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
         raise MeasurementError(f"{path}: ragged or too short")
+    # ngspice writes a breakpoint twice at the same time; the later point is kept
+    time = data[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[np.append(np.diff(time) > 0, True)]
     columns = {name: data[:, header.index(name)] for name in ["time", *names]}
     check_waveform(columns["time"], *(columns[name] for name in names))
     return columns

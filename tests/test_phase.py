@@ -175,6 +175,21 @@ def test_garbled_line(tmp_path):
         phase.read_wrdata(path, ["v(out)"])
 
 
+def test_repeated_breakpoint_is_kept_once(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(out)\n0 0\n1e-12 0.5\n1e-12 0.6\n2e-12 1.2\n")
+    columns = phase.read_wrdata(path, ["v(out)"])
+    assert columns["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert columns["v(out)"] == pytest.approx([0.0, 0.6, 1.2])
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(out)\n0 0\n2e-12 0.5\n1e-12 0.6\n")
+    with pytest.raises(MeasurementError):
+        phase.read_wrdata(path, ["v(out)"])
+
+
 def test_good_file(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(out)\n 0.0 0.0\n 1e-12 1.2\n")
