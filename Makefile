@@ -38,12 +38,20 @@ build/rtl/ingrot_ctrl.vvp: rtl/ingrot_ctrl.sv benches/ingrot_ctrl_cosim.sv
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR
+# Every configuration in signoff/ is run whole. signoff exits 0 on PASS and
+# OPEN, 1 on FAIL and 2 on ERROR.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: test
 	@mkdir -p build
-	signoff run signoff/ingrot.toml 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
-	@echo "== signoff/pending"
-	@grep -v '^\s*$$' signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	grep -v '^\s*$$' signoff/pending; \
+	exit $$status
 
 # whole chain at typical, phase against code
 demo: netlist

@@ -7,7 +7,7 @@ and power testbenches as PWL sources. Run it after changing a sequence."""
 
 from pathlib import Path
 
-from timing import (CHAIN_PERIOD, CODE_EDGE, FIRST_EDGE, LAUNCH, QUADRATURE_CODES, QUICK_EDGES, QUICK_HIGH,
+from timing import (arctan_table, CHAIN_PERIOD, POWER_CODES, CODE_EDGE, FIRST_EDGE, LAUNCH, QUADRATURE_CODES, QUICK_EDGES, QUICK_HIGH,
                     QUICK_UPDATES, SETTLING_CODES, SETTLING_HOLD, UPDATE_PERIOD)
 
 HERE = Path(__file__).resolve().parent / "stimulus"
@@ -81,6 +81,43 @@ def banner(name, note):
     ]) + "\n"
 
 
+def nested(values, argument):
+    """An ngspice expression that picks values[argument]."""
+    text = str(values[-1])
+    for index in range(len(values) - 2, -1, -1):
+        text = f"({argument} < {index + 0.5} ? {values[index]} : {text})"
+    return text
+
+
+def code_table():
+    """Units on pair B and the two signs of a code, as ngspice functions."""
+    return "\n".join([
+        banner("code_table.inc", "the decoder's table as ngspice functions"),
+        "* units on pair B of fine code k",
+        f".func table_units(k) {{{nested(arctan_table(), 'k')}}}",
+        "",
+        "* quadrant mapping",
+        ".func code_odd(code) {floor(code/32) % 2}",
+        ".func code_units(code) {64*code_odd(code) + (1 - 2*code_odd(code))*table_units(code % 32)}",
+        ".func code_sign_i(code) {abs(floor(code/32) % 4 - 1.5) < 1 ? 1 : 0}",
+        ".func code_sign_q(code) {floor(code/32) % 4 > 1.5 ? 1 : 0}",
+    ]) + "\n"
+
+
+def static_lines():
+    """Static sign and therm sources in place of the register's bridges."""
+    text = [banner("static_lines.inc", "register outputs held by static sources"),
+            "* units on pair B (units), signs (sign_i_level, sign_q_level) as 0 or 1",
+            "vsign_i sign_i 0 {vdd*sign_i_level}",
+            "vsign_q sign_q 0 {vdd*sign_q_level}",
+            "",
+            "* therm and its complement"]
+    for unit in range(64):
+        text.append(f"vt{unit} t{unit} 0 {{units > {unit + 0.5} ? vdd : 0}}")
+        text.append(f"vtb{unit} tb{unit} 0 {{units > {unit + 0.5} ? 0 : vdd}}")
+    return "\n".join(text) + "\n"
+
+
 def main(folder=HERE):
     folder.mkdir(exist_ok=True)
 
@@ -95,7 +132,7 @@ def main(folder=HERE):
         sources("settling_codes.inc", "full-quadrant code steps, two updates each", [str(code) for code in steps], UPDATE_PERIOD, FIRST_EDGE, SETTLING_HOLD))
 
     # power: a new code at every update
-    codes = [str(37 * slot % 128) for slot in range(7)]
+    codes = [str(code) for code in POWER_CODES]
     (folder / "power_codes.inc").write_text(
         sources("power_codes.inc", "a new code at every update", codes, UPDATE_PERIOD, FIRST_EDGE))
 
@@ -109,6 +146,9 @@ def main(folder=HERE):
     text += "* update clock and reset\n" + quick_clock() + "\n* code[6:0]\n"
     text += "\n".join(pwl(f"code{bit}", [f"vdd*bit({code},{bit})" for code in codes], launches) for bit in range(7)) + "\n"
     (folder / "quadrature_codes.inc").write_text(text)
+
+    (folder / "code_table.inc").write_text(code_table())
+    (folder / "static_lines.inc").write_text(static_lines())
 
 
 if __name__ == "__main__":

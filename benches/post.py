@@ -18,12 +18,20 @@ import timing
 from phase import LSB_DEG, MeasurementError
 
 OUT, Q_P, Q_N = "v(out)", "v(xdut.qp)", "v(xdut.qn)"
+LINES = ["v(sign_i)", "v(sign_q)", "v(units_b)", "v(units_a)"]
 CLOCK_PERIOD = 200e-12
-# Q is sampled at the 5 GHz source's rising crossings, where it is steady
-# (I switches just after them). From the .ic state, qp - qn is positive at
-# the first crossing after t=0 and alternates from there.
-STATE_SAMPLE = 200e-12
+# Q is sampled 60 ps after each rising crossing of the 5 GHz source, where
+# it holds: at tt its own crossings fall about 170 ps after the source's,
+# so a sample at the crossing itself would catch Q on its edge. From the
+# .ic state, qp - qn is positive at the first sample and alternates.
+STATE_SAMPLE = 260e-12
 STATE_FIRST = +1
+# a latch that holds its state shows at least this much of it at a sample
+STATE_LEVEL = 0.05
+# a held code is read from the rising edges of the last 1.2 ns of its run
+PHASE_WINDOW = 1.2e-9
+# start-up counts once the carrier has held for this long
+START_HOLD = 20e-9
 
 
 def divider_state(wave, start=0.0):
@@ -32,14 +40,39 @@ def divider_state(wave, start=0.0):
     samples = np.arange(start + STATE_SAMPLE, time[-1], CLOCK_PERIOD)
     if len(samples) < 2:
         raise MeasurementError("the run is too short to check the divider state")
-    measured = np.sign(np.interp(samples, time, level))
+    sampled = np.interp(samples, time, level)
+    measured = np.where(np.abs(sampled) >= STATE_LEVEL, np.sign(sampled), 0.0)
     expected = STATE_FIRST * (-1.0) ** np.arange(len(samples))
     wrong = np.nonzero(measured != expected)[0]
     if len(wrong):
         first = samples[wrong[0]]
         kind = "at its first clock edge" if wrong[0] == 0 else f"at {first * 1e9:.3f} ns (a slip)"
+        if measured[wrong[0]] == 0:
+            kind += f", where Q holds only {sampled[wrong[0]] * 1e3:+.1f} mV"
         raise MeasurementError(f"divider state wrong {kind}")
     return len(samples)
+
+
+def logic_acted(wave, vdd, checks):
+    """The register's lines at each (time, code) of checks, as the decoder sets them.
+
+    The lines come from d_cosim's bridges, so a run in which the logic did not
+    act reads the reset state or stale levels and fails here.
+    """
+    time = wave["time"]
+    for when, code in checks:
+        if not time[0] <= when <= time[-1]:
+            raise MeasurementError(f"no waveform at {when * 1e9:.3f} ns to check the logic")
+        levels = [float(np.interp(when, time, wave[name])) for name in LINES]
+        units, sign_i, sign_q = timing.code_lines(code)
+        signs = [level / vdd for level in levels[:2]]
+        wanted = f"signs {sign_i}{sign_q}, {units} units on B"
+        if any(abs(sign - want) > 0.1 for sign, want in zip(signs, (sign_i, sign_q))) \
+                or abs(levels[2] - units) > 0.1 or abs(levels[3] - (64 - units)) > 0.1:
+            raise MeasurementError(
+                f"the logic has not acted at {when * 1e9:.3f} ns: code {code} needs {wanted}, the lines hold "
+                f"signs {signs[0]:.2f} {signs[1]:.2f}, {levels[2]:.2f} units on B and {levels[3]:.2f} on A")
+    return len(checks)
 
 
 def rising(wave, vdd, **window):
@@ -61,12 +94,14 @@ def swing_pct(wave, vdd, start, stop):
 # Benches
 
 def chain(folder, vdd, segment):
-    wave = phase.read_wrdata(folder / "chain.txt", [OUT, Q_P, Q_N])
+    wave = phase.read_wrdata(folder / "chain.txt", [OUT, Q_P, Q_N, *LINES])
     divider_state(wave)
+    slot_end = [timing.edge(timing.FIRST_SAMPLE + 2 + slot, timing.CHAIN_PERIOD) for slot in range(32)]
+    logic_acted(wave, vdd, [(stop - 0.1e-9, timing.chain_code(32 * segment + slot))
+                            for slot, stop in enumerate(slot_end)])
     edges = rising(wave, vdd)
     phases, codes, swings = [], [], []
-    for slot in range(32):
-        stop = timing.edge(timing.FIRST_SAMPLE + 2 + slot, timing.CHAIN_PERIOD)
+    for slot, stop in enumerate(slot_end):
         last = phase.last_edge(edges, stop)
         if last < stop - phase.CARRIER_PERIOD:
             raise MeasurementError(f"slot {slot}: no rising edge in the last carrier period")
@@ -80,16 +115,23 @@ def chain(folder, vdd, segment):
     print(f"swing_pct = {min(swings):.3f}")
 
 
+def held_phase(wave, vdd, window=PHASE_WINDOW):
+    """Circular mean phase of the rising edges in the last window of a held-code run."""
+    divider_state(wave)
+    stop = wave["time"][-1]
+    edges = rising(wave, vdd, start=stop - window)
+    if len(edges) < 2:
+        raise MeasurementError(f"too few rising edges in the last {window * 1e9:.1f} ns")
+    return phase.circular_mean([phase.edge_phase(time) for time in edges]) % 360.0
+
+
 def dnl(folder, vdd, codes=range(33)):
     phases = []
     for code in codes:
-        wave = phase.read_wrdata(folder / f"dnl_{code}.txt", [OUT, Q_P, Q_N])
-        divider_state(wave)
-        stop = wave["time"][-1]
-        edges = rising(wave, vdd, start=stop - 2e-9)
-        if len(edges) < 4:
-            raise MeasurementError(f"code {code}: too few edges in the last 2 ns")
-        phases.append(phase.circular_mean([phase.edge_phase(time) for time in edges]) % 360.0)
+        try:
+            phases.append(held_phase(phase.read_wrdata(folder / f"dnl_{code}.txt", [OUT, Q_P, Q_N]), vdd))
+        except MeasurementError as error:
+            raise MeasurementError(f"code {code}: {error}") from None
     steps = phase.wrap(np.diff(phases)) / LSB_DEG
     for code, degrees, step in zip(codes, phases, [np.nan, *steps]):
         print(f"code {code:3d} phase {degrees:8.3f} deg step {step:+.3f} LSB")
@@ -97,52 +139,65 @@ def dnl(folder, vdd, codes=range(33)):
 
 
 def settling(folder, vdd):
-    wave = phase.read_wrdata(folder / "settling.txt", [OUT, Q_P, Q_N])
+    wave = phase.read_wrdata(folder / "settling.txt", [OUT, Q_P, Q_N, *LINES])
     divider_state(wave)
     hold, codes = timing.SETTLING_HOLD, timing.SETTLING_CODES
+    logic_acted(wave, vdd, [(timing.edge(timing.FIRST_SAMPLE + hold * (index + 1), timing.UPDATE_PERIOD) - 0.1e-9, code)
+                            for index, code in enumerate(codes)])
     times = []
     for index in range(1, len(codes)):
+        if (codes[index - 1], codes[index]) not in timing.SETTLING_STEPS:
+            print(f"step {codes[index - 1]:3d} to {codes[index]:3d} leads in to the next step and is not judged")
+            continue
         start = timing.edge(timing.FIRST_SAMPLE + hold * index, timing.UPDATE_PERIOD)
         stop = timing.edge(timing.FIRST_SAMPLE + hold * (index + 1), timing.UPDATE_PERIOD)
         edges = {"rising": rising(wave, vdd, start=start, stop=stop),
                  "falling": falling(wave, vdd, start=start, stop=stop)}
         settle = phase.settle_time(edges, start, LSB_DEG / 360.0 * phase.CARRIER_PERIOD)
-        step = (codes[index] - codes[index - 1]) % 128
-        judged = min(step, 128 - step) <= 32
-        print(f"step {codes[index - 1]:3d} to {codes[index]:3d} settles in {settle * 1e9:.3f} ns"
-              + ("" if judged else " (a half-turn step, not judged)"))
-        if judged:
-            times.append(settle)
+        print(f"step {codes[index - 1]:3d} to {codes[index]:3d} settles in {settle * 1e9:.3f} ns")
+        times.append(settle)
+    if len(times) != len(timing.SETTLING_STEPS):
+        raise MeasurementError("the code sequence does not hold every judged step")
     print(f"settle_ns = {max(times) * 1e9:.4f}")
 
 
-def startup(folder, vdd):
-    settled = phase.read_wrdata(folder / "startup_settled.txt", [OUT, Q_P, Q_N])
-    divider_state(settled)
-    edges = rising(settled, vdd, start=settled["time"][-1] - 2e-9)
-    if len(edges) < 4:
-        raise MeasurementError("the settled run has too few edges")
+def power(folder, vdd):
+    wave = phase.read_wrdata(folder / "power.txt", LINES)
+    codes = timing.POWER_CODES
+    checks = [(timing.edge(timing.FIRST_SAMPLE + index + 1, timing.UPDATE_PERIOD) - 0.1e-9, code)
+              for index, code in enumerate(codes)]
+    checked = logic_acted(wave, vdd, [(when, code) for when, code in checks if when < timing.POWER_STOP])
+    print(f"logic_checks = {checked}")
+
+
+def startup(folder, vdd, code, hold=START_HOLD):
+    """Time from the start of the ramp to the first edge after which the carrier
+    holds its phase within 1 LSB of the settled run (modulo 180 degrees) at
+    full swing, for at least hold."""
+    settled = phase.read_wrdata(folder / "startup_settled.txt", [OUT, Q_P, Q_N, *LINES])
+    stop = settled["time"][-1]
+    logic_acted(settled, vdd, [(stop, code)])
+    target = 2 * held_phase(settled, vdd, window=2e-9)
     # modulo 180 degrees: a supply ramp may leave the divider in either state
-    target = phase.circular_mean([2 * phase.edge_phase(time) for time in edges]) / 2
-    ramp = phase.read_wrdata(folder / "startup_ramp.txt", [OUT])
+    ramp = phase.read_wrdata(folder / "startup_ramp.txt", [OUT, *LINES])
+    logic_acted(ramp, vdd, [(ramp["time"][-1], code)])
     edges = rising(ramp, vdd)
-    if len(edges) < 8:
-        raise MeasurementError("the ramped run has too few edges")
     good = []
     for time in edges:
-        error = phase.wrap(2 * (phase.edge_phase(time) - target)) / 2
+        error = phase.wrap(2 * phase.edge_phase(time) - target) / 2
         full = swing_pct(ramp, vdd, time - phase.CARRIER_PERIOD / 2, time + phase.CARRIER_PERIOD / 2) >= 80.0
         good.append(abs(error) <= LSB_DEG and full)
-    if not all(good[-4:]):
-        raise MeasurementError("the carrier had not reached its phase and swing by the end of the run")
     bad = [index for index, ok in enumerate(good) if not ok]
     first = bad[-1] + 1 if bad else 0
+    if first >= len(edges) or edges[-1] - edges[first] < hold - phase.CARRIER_PERIOD:
+        raise MeasurementError(f"the carrier had not started and held for {hold * 1e9:.0f} ns "
+                               f"by the end of the run at {ramp['time'][-1] * 1e9:.1f} ns")
     print(f"start_ns = {edges[first] * 1e9:.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "dnl", "settling", "startup"])
+    parser.add_argument("bench", choices=["chain", "dnl", "settling", "power"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--segment", type=float, default=os.environ.get("SIGNOFF_SEGMENT"))
@@ -158,7 +213,7 @@ def main():
                 parser.error(f"segment {args.segment} is not a whole number")
             chain(folder, args.vdd, int(args.segment))
         else:
-            {"dnl": dnl, "settling": settling, "startup": startup}[args.bench](folder, args.vdd)
+            {"dnl": dnl, "settling": settling, "power": power}[args.bench](folder, args.vdd)
     except MeasurementError as error:
         sys.exit(f"{args.bench}: {error}")
 

@@ -6,6 +6,7 @@ ingrot power: supply and bias power with the code changing at every update
 .param trim=4
 
 .include ingrot_ip.inc
+.include ingrot_logic.inc
 .include stimulus/power_codes.inc
 .include divider_state.inc
 
@@ -17,9 +18,17 @@ vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 .option method=gear reltol=1e-4
-.save i(vvdd)
+.save i(vvdd) v(sign_i) v(sign_q) v(units_b) v(units_a)
 .tran 2p 32.25n 0 4p
 
 * edges 3 to 8 launch five new codes inside the window
 .meas tran supply_current avg i(vvdd) from=12.2n to=32.2n
 .meas tran power_mw param='-supply_current*vdd*1e3'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata power.txt v(sign_i) v(sign_q) v(units_b) v(units_a)
+quit
+.endc

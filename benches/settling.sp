@@ -6,6 +6,7 @@ ingrot settling: phase settling after code steps, logic in the loop
 .param trim=4
 
 .include ingrot_ip.inc
+.include ingrot_logic.inc
 .include stimulus/settling_codes.inc
 .include divider_state.inc
 
@@ -17,12 +18,13 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 * nine codes of two updates each after the reset synchronizer
 .option method=gear reltol=1e-4
-.save v(out) v(xdut.qp) v(xdut.qn)
+.save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
 .tran 2p 80.25n 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settling.txt v(out) v(xdut.qp) v(xdut.qn)
+wrdata settling.txt v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
+quit
 .endc

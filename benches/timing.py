@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
-# timing.py : update-clock timing of the testbenches
+# timing.py : update-clock timing and code mapping of the testbenches
 # ---------------------------------------------------------------------------
+
+import math
 
 FIRST_EDGE = 0.2e-9        # first upd_clk rising edge
 CHAIN_PERIOD = 3.9875e-9   # 32 updates sweep one carrier period
@@ -19,11 +21,33 @@ def chain_code(slot):
     return 37 * slot % 128
 
 
-# settling: each code held for two updates; the steps named in the
-# specification are 0-31, 31-0, 0-32 and 96-0, and 16-48 and 48-80 flip a
-# sign while the flipped pair keeps 32 units
+# decoder table and quadrant mapping
+def arctan_table():
+    """T[k] = round(64 tan(k LSB) / (1 + tan(k LSB))), units on pair B."""
+    units = []
+    for fine in range(32):
+        slope = math.tan(math.radians(fine * 360.0 / 128))
+        units.append(round(64 * slope / (1 + slope)))
+    return units
+
+
+def code_lines(code):
+    """Units on pair B, sign_i and sign_q that the register holds for a code."""
+    quadrant, fine = divmod(code % 128, 32)
+    table = arctan_table()[fine]
+    units = 64 - table if quadrant % 2 else table
+    return units, int(quadrant in (1, 2)), int(quadrant >= 2)
+
+
+# settling: each code held for two updates; 32 to 96 and 0 to 16 only lead
+# in to the next judged step
 SETTLING_CODES = [0, 31, 0, 32, 96, 0, 16, 48, 80]
+SETTLING_STEPS = [(0, 31), (31, 0), (0, 32), (96, 0), (16, 48), (48, 80)]
 SETTLING_HOLD = 2
+
+# power: a new code at every update, the sequence of the chain
+POWER_CODES = [37 * slot % 128 for slot in range(7)]
+POWER_STOP = 32.25e-9
 
 # quick lead-in of restarted transients (dnl, quadrature): three edges clear
 # the reset synchronizer and sample the first code, then the 250 MHz clock

@@ -10,7 +10,8 @@ it by hand and with numpy on ideal waveforms. No circuit was simulated in the
 review. The table below lists each fault that was shown, its severity, the fix
 that the plan or the design took, and the test or run in this repository that
 covers it. A second set of cases, found later by reading the plan, follows in
-section 2.
+section 2, and the review of the first chain and of the revised plan in
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +119,78 @@ section 2.
      - One clock-to-output limit (``tco``, 0.7 ns, clock tree included) is
        the bridge delay of every bench. The flow is to be constrained to it.
      - every transistor bench; the flow, when built
+
+3. Review of the first chain and the revised plan
+=================================================
+
+The first chain was run at typical and its waveforms were read. The revised
+plan was then reviewed by working cases by hand and with numpy, without
+simulating a circuit. The findings below carry the numbers that the review
+gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - Every block bench drove and loaded its block with ideal parts, so the
+       divider's collapse into its real load and the buffer's lost edges
+       first showed in the whole chain.
+     - serious
+     - Each block bench runs its block inside the whole IP with the code
+       lines held by sources, so the block is driven by the real block before
+       it and loaded by the real block after it.
+     - divider block bench ``benches/blocks/div2_load.sp`` at tt, ss_cold,
+       ss_hot and ff_cold; interpolator and buffer block benches
+   * - R9
+     - A driver between the divider and the selector leaves a PMOS switch in
+       series with the pair gates, about 83 fF at ss_cold, so the drivers
+       would need about 2.4 mA each and power would reach 9.7 mW.
+     - serious
+     - The crossing switches sit at the latch outputs and feed one CML driver
+       per path inside ``ingrot_interp``, which drives its pair's gates
+       directly.
+     - pair-gate swing and edges in the interpolator block bench; power row
+   * - R10
+     - The pair's current density follows its count, so its fundamental per
+       unit falls and its phase moves with count. The driver's resistance was
+       suspected and does not cause it; the bend is the shared pair's own.
+     - serious
+     - The law error at the summing node is held within 0.8 LSB. Its mean at
+       typical may be folded into the decoder table, and units get their own
+       pairs if the spread across corners is too large.
+     - pair law and law error in the interpolator block bench; function and
+       dnl rows
+   * - R11
+     - The CPU budget came to about 420 core-minutes, and with the logic in
+       the loop a restarted 3 ns run reads the reset state.
+     - serious
+     - Run table of about 290 core-minutes, aim 200 and cap 360, no run over
+       15 minutes. Unit inverters removed. dnl and quadrature hold the code
+       with static sources from the operating point on, and the chain keeps
+       the logic.
+     - core-minutes of every bench in ``doc/simulation_rate.rst``; the 3 ns
+       against 8 ns check of ``scripts/accuracy.py``
+   * - R12
+     - Three 80 ps poles leave 2.2 to 2.8 % third harmonic, above the former
+       2 % budget.
+     - moderate
+     - Third harmonic at most 3 % at the first limiting stage, poles set at
+       the fastest corner, smooth INL terms folded into the table where they
+       do not fit.
+     - third harmonic at the first limiting stage in the interpolator block
+       bench
+   * - R13
+     - d_cosim's logic runs once per ngspice process, so restarted
+       transients ran without logic and some hung.
+     - serious
+     - Restarted benches hold the code with static sources or run each
+       transient in its own process. Every bench with the logic in the loop
+       fails when the logic has not acted.
+     - ``tests/test_logic_check.py``; ``tests/test_code_table.py``; the logic
+       check in the chain, settling, power and startup benches

@@ -10,7 +10,8 @@ module ingrot_ctrl (
     input  logic [6:0]  code,
     output logic        sign_i,
     output logic        sign_q,
-    output logic [63:0] therm
+    output logic [63:0] therm,
+    output logic [63:0] therm_n
 );
 
     // Arctangent table, T[k] = round(64 tan(k x 2.8125 deg) / (1 + tan(k x 2.8125 deg)))
@@ -96,5 +97,8 @@ module ingrot_ctrl (
             therm  <= next_therm;
         end
     end
+
+    // Each unit's steering switches take both outputs of its register bit
+    assign therm_n = ~therm;
 
 endmodule

@@ -41,6 +41,15 @@ def test_slip_later_in_the_run_fails():
         post.divider_state(divider(flip_at=1.05e-9))
 
 
+def test_dead_divider_fails_even_when_its_sign_alternates():
+    wave = divider()
+    middle = (wave[post.Q_P] + wave[post.Q_N]) / 2
+    wave[post.Q_P] = middle + (wave[post.Q_P] - middle) * 0.05
+    wave[post.Q_N] = middle + (wave[post.Q_N] - middle) * 0.05
+    with pytest.raises(MeasurementError, match="holds only"):
+        post.divider_state(wave)
+
+
 def test_too_short_a_run_fails():
     with pytest.raises(MeasurementError):
         post.divider_state(divider(stop=0.3e-9))

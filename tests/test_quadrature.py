@@ -12,16 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import quadrature  # noqa: E402
 
-SLOT, PERIOD = quadrature.SLOT, quadrature.PERIOD
+PERIOD = quadrature.PERIOD
+LAST = quadrature.STOP - PERIOD
 
 
-def edges(skew_deg, start=4.9e-9):
-    """Rising edges of codes 0, 32, 64 and 96 for Q lagging I by 90 + skew degrees."""
+def edges(skew_deg, start=2.85e-9):
+    """Last rising edges of the runs of codes 0, 32, 64 and 96 for Q lagging I by 90 + skew degrees."""
     lag = (90.0 + skew_deg) / 360.0 * PERIOD
     quarter = PERIOD / 4
     # I, Q, -I, -Q: -I is half a period after I, -Q half a period after Q
     delays = [0.0, lag, 2 * quarter, 2 * quarter + lag]
-    return [start + SLOT * index + delay for index, delay in enumerate(delays)]
+    return [LAST + (start + delay - LAST) % PERIOD for delay in delays]
 
 
 def test_ideal_steps_are_90_degrees():

@@ -7,23 +7,32 @@
 import pathlib
 
 UNITS = 64
+GROUP = 8                      # units per pair
 COLUMNS = 8
 OUTPUT = pathlib.Path(__file__).resolve().parent / "ingrot_interp.sch"
 
 # ---------------------------------------------------------------------------
 # Device sizes
 # ---------------------------------------------------------------------------
-PAIR   = dict(w=20.0, l=0.13, ng=4)
+PAIR   = dict(w=2.5,  l=0.13, ng=1)
 CANCEL = dict(w=10.0, l=0.13, ng=2)
 TAIL   = dict(w=4.0,  l=1.25, ng=1)
 SWITCH = dict(w=1.0,  l=0.13, ng=1)
-DRIVEN = dict(w=0.3,  l=0.13, ng=1)
-DRIVEP = dict(w=0.6,  l=0.13, ng=1)
+
+# Pair drivers, tail fingers of 8u/1u at 25 uA
+DRIVE_REF  = dict(w=8.0,   l=1.0,  ng=1)
+DRIVE_PAIR = dict(w=8.0,   l=0.13, ng=4)
+DRIVE_TAIL = dict(w=224.0, l=1.0,  ng=28)
+DRIVE_LOAD = (2.0, 7.5)                   # rppd w, l (um), about 1 kohm
 
 LOAD_W, LOAD_L = 2.0, 2.8      # rppd, about 400 ohm
 MIM_W, MIM_L   = 8.0, 8.0      # about 97 fF to vdd
-WIRE = {"cw_outp": ("outp", 15), "cw_outn": ("outn", 15),
-        "cw_sa": ("sa", 30), "cw_sb": ("sb", 30), "cw_tail": ("ib", 50)}
+
+# Estimated wire loads (fF)
+SOURCE_WIRE = 4                # each pair's source node
+WIRE = {"cw_outp": ("outp", 15), "cw_outn": ("outn", 15), "cw_tail": ("ib",  50),
+        "cw_gap":  ("gap",  5),  "cw_gan":  ("gan",  5),  "cw_gbp":  ("gbp", 5),
+        "cw_gbn":  ("gbn",  5)}
 
 
 def junctions(w, ng):
@@ -72,13 +81,26 @@ class Sheet:
         if reason:
             self.text(x + 60, y - 20, reason, 0.2)
 
-    def two_pin(self, x, y, symbol, attributes, top, bottom):
+    def two_pin(self, x, y, symbol, attributes, top, bottom, reason=None):
         self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
         self.label(x, y - 30, top, 2)
         self.label(x, y + 30, bottom, 2)
+        if reason:
+            self.text(x + 40, y - 20, reason, 0.2)
 
     def write(self, path):
         path.write_text("\n".join(self.lines) + "\n")
+
+
+def driver(sheet, x, y, name, inputs, outputs, source, reasons):
+    """CML pair driver whose outputs follow its inputs."""
+    for side, (net, pin) in enumerate(zip(outputs, ("P", "N"))):
+        sheet.two_pin(x + 300 * side, y - 200, "sg13g2_pr/rppd.sym",
+                      f"name=R{name}{pin} w={DRIVE_LOAD[0]}e-6 l={DRIVE_LOAD[1]}e-6 model=rppd body=vss "
+                      f"spiceprefix=X b=0 m=1", "vdd", net, reasons[2] if side == 0 else None)
+    sheet.mos(x, y, f"M{name}1", "nmos", DRIVE_PAIR, outputs[1], inputs[0], source, "vss", reasons[0])
+    sheet.mos(x + 300, y, f"M{name}2", "nmos", DRIVE_PAIR, outputs[0], inputs[1], source, "vss")
+    sheet.mos(x + 150, y + 200, f"M{name}T", "nmos", DRIVE_TAIL, source, "ib_drv", "vss", "vss", reasons[1])
 
 
 def main():
@@ -88,10 +110,22 @@ def main():
 
     # Ports, in subcircuit order
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "ap"), ("ipin", "an"), ("ipin", "bp"),
-             ("ipin", "bn"), ("ipin", "ib"), ("opin", "outp"), ("opin", "outn")]
+             ("ipin", "bn"), ("ipin", "ib"), ("ipin", "ib_drv"), ("opin", "outp"), ("opin", "outn")]
     ports += [("ipin", f"t{j}") for j in range(UNITS)]
+    ports += [("ipin", f"tb{j}") for j in range(UNITS)]
     for index, (kind, net) in enumerate(ports):
-        sheet.pin(-400 + 120 * (index // 20), -1150 + 40 * (index % 20), kind, net)
+        sheet.pin(-400 - 120 * (index // 20), -1150 + 40 * (index % 20), kind, net)
+
+    # Pair drivers
+    driver_y = -1700
+    sheet.mos(400, driver_y + 200, "MDR", "nmos", DRIVE_REF, "ib_drv", "ib_drv", "vss", "vss",
+              "One tail finger as reference, 25 uA.")
+    reasons = ("8 um, because the divider latch sees these gates. Gain is only about 1.3.",
+               "0.7 mA. L = 1u, because the tail sits near 0.15 V at ss_cold.",
+               "1 kohm gives 0.36 V at ss_hot from 0.23 V at the selector.")
+    for index, (path, inp, inn) in enumerate((("a", "ap", "an"), ("b", "bp", "bn"))):
+        driver(sheet, 800 + 1200 * index, driver_y, f"D{path.upper()}", (inp, inn), (f"g{path}p", f"g{path}n"),
+               f"d{path}s", reasons if index == 0 else (None, None, None))
 
     # Loads and summing-node filter
     sheet.two_pin(400, -1100, "sg13g2_pr/rppd.sym",
@@ -109,23 +143,28 @@ def main():
     for index, (name, (net, femto)) in enumerate(WIRE.items()):
         sheet.two_pin(1600 + 200 * index, -1100, "capa.sym", f"name={name} m=1 value={femto}f", net, "vss")
 
-    # Pairs
-    pair_reason = "20 um keeps 1 mA fully switched at 0.3 V input swing, ss_cold."
-    sheet.mos(400, -850, "MA1", "nmos", PAIR, "outn", "ap", "sa", "vss", pair_reason)
-    sheet.mos(700, -850, "MA2", "nmos", PAIR, "outp", "an", "sa", "vss")
-    sheet.mos(1000, -850, "MB1", "nmos", PAIR, "outn", "bp", "sb", "vss")
-    sheet.mos(1300, -850, "MB2", "nmos", PAIR, "outp", "bn", "sb", "vss")
+    # Pairs, one A and one B pair per group of units
+    pair_reason = "One pair per eight units, so every conducting pair runs at one current density."
+    for group in range(UNITS // GROUP):
+        x = 400 + 1600 * group
+        sheet.mos(x, -1000, f"MAP{group}", "nmos", PAIR, "outn", "gap", f"sa{group}", "vss",
+                  pair_reason if group == 0 else None)
+        sheet.mos(x + 300, -1000, f"MAN{group}", "nmos", PAIR, "outp", "gan", f"sa{group}", "vss")
+        sheet.mos(x + 600, -1000, f"MBP{group}", "nmos", PAIR, "outn", "gbp", f"sb{group}", "vss")
+        sheet.mos(x + 900, -1000, f"MBN{group}", "nmos", PAIR, "outp", "gbn", f"sb{group}", "vss")
+        sheet.two_pin(x + 1150, -1000, "capa.sym", f"name=cw_sa{group} m=1 value={SOURCE_WIRE}f", f"sa{group}", "vss")
+        sheet.two_pin(x + 1300, -1000, "capa.sym", f"name=cw_sb{group} m=1 value={SOURCE_WIRE}f", f"sb{group}", "vss")
 
     # Gate feedthrough cancellation
     cancel_reason = "Drain and source tied, overlap equals the pair's Cgd to the other output."
-    sheet.mos(400, -650, "MCA1", "nmos", CANCEL, "outp", "ap", "outp", "vss", cancel_reason)
-    sheet.mos(700, -650, "MCA2", "nmos", CANCEL, "outn", "an", "outn", "vss")
-    sheet.mos(1000, -650, "MCB1", "nmos", CANCEL, "outp", "bp", "outp", "vss")
-    sheet.mos(1300, -650, "MCB2", "nmos", CANCEL, "outn", "bn", "outn", "vss")
+    sheet.mos(400, -750, "MCA1", "nmos", CANCEL, "outp", "gap", "outp", "vss", cancel_reason)
+    sheet.mos(700, -750, "MCA2", "nmos", CANCEL, "outn", "gan", "outn", "vss")
+    sheet.mos(1000, -750, "MCB1", "nmos", CANCEL, "outp", "gbp", "outp", "vss")
+    sheet.mos(1300, -750, "MCB2", "nmos", CANCEL, "outn", "gbn", "outn", "vss")
 
     # Bias diode, four units in parallel
     for k in range(4):
-        sheet.mos(1600 + 300 * k, -850, f"MD{k + 1}", "nmos", TAIL, "ib", "ib", "vss", "vss",
+        sheet.mos(1600 + 300 * k, -750, f"MD{k + 1}", "nmos", TAIL, "ib", "ib", "vss", "vss",
                   "Unit geometry, so 62.5 uA sets 15.625 uA per unit." if k == 0 else None)
 
     # Unit cells
@@ -133,17 +172,13 @@ def main():
         x = 400 + 1000 * (j % COLUMNS)
         y = -500 + 500 * (j // COLUMNS)
         first = j == 0
-        drain, to_a, to_b = f"tail{j}", f"sela{j}", f"selb{j}"
+        drain = f"tail{j}"
         sheet.mos(x, y, f"MT{j}", "nmos", TAIL, drain, "ib", "vss", "vss",
                   "5 um2 for 2% current sigma." if first else None)
-        sheet.mos(x + 200, y - 100, f"MSA{j}", "nmos", SWITCH, "sa", to_a, drain, "vss",
+        group = j // GROUP
+        sheet.mos(x + 200, y - 100, f"MSA{j}", "nmos", SWITCH, f"sa{group}", f"tb{j}", drain, "vss",
                   "Switch drops about 20 mV at ss_cold." if first else None)
-        sheet.mos(x + 200, y + 100, f"MSB{j}", "nmos", SWITCH, "sb", to_b, drain, "vss")
-        sheet.mos(x + 500, y - 100, f"MPA{j}", "pmos", DRIVEP, to_a, f"t{j}", "vdd", "vdd",
-                  "Small driver, one switch gate and the next inverter." if first else None)
-        sheet.mos(x + 500, y + 100, f"MNA{j}", "nmos", DRIVEN, to_a, f"t{j}", "vss", "vss")
-        sheet.mos(x + 750, y - 100, f"MPB{j}", "pmos", DRIVEP, to_b, to_a, "vdd", "vdd")
-        sheet.mos(x + 750, y + 100, f"MNB{j}", "nmos", DRIVEN, to_b, to_a, "vss", "vss")
+        sheet.mos(x + 200, y + 100, f"MSB{j}", "nmos", SWITCH, f"sb{group}", f"t{j}", drain, "vss")
 
     sheet.write(OUTPUT)
 

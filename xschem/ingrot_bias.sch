@@ -8,7 +8,7 @@ T {----------------------------------------------------------------
 ingrot_bias.sch : bias mirrors for divider, interpolator and buffer
 ----------------------------------------------------------------} 0 -620 0 0 0.35 0.35 {}
 T {The PMOS fingers are all 1u/1u, 2.5 uA each at typical, so the outputs are
-multiples of the diode: 15, 23 and 15 fingers against 8. The ratios
+multiples of the diode: 15, 23, 15 and 9 fingers against 8. The ratios
 are one finger short of 2 and 3.125 because the outputs sit at a
 higher Vsd than MP0 and gain about 7 % from channel-length modulation.
 No loop closes anywhere, so the block needs no start-up circuit.} 0 -460 0 0 0.22 0.22 {}
@@ -18,6 +18,7 @@ C {ipin.sym} -300 -220 0 0 {name=p3 lab=ibias}
 C {opin.sym} -300 -180 0 0 {name=p4 lab=ib_div}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=ib_unit}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=ib_buf}
+C {opin.sym} -300 -60 0 0 {name=p7 lab=ib_drv}
 T {---- PMOS mirror ----} 0 -360 0 0 0.3 0.3 {}
 C {xschem/sym/pmos4.sym} 0 -260 0 0 {name=MP0 l=1u w=8u ng=8 m=1 as=1.82p ad=1.52p ps=13.64u pd=11.04u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=pgate}
@@ -47,6 +48,13 @@ C {lab_pin.sym} 920 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -260 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {MP3 16/1 ng=16
 buffer, 40 uA} 960 -280 0 0 0.2 0.2 {}
+C {xschem/sym/pmos4.sym} 1500 -60 0 0 {name=MP4 l=1u w=10u ng=10 m=1 as=2.06p ad=1.9p ps=15.2u pd=13.8u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -90 0 1 {name=l27 sig_type=std_logic lab=ib_drv}
+C {lab_pin.sym} 1480 -60 0 0 {name=l28 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -60 0 1 {name=l30 sig_type=std_logic lab=vdd}
+T {MP4 10/1 ng=10
+pair drivers, 25 uA} 1560 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=CG model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 1 {name=l25 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1200 -230 0 1 {name=l26 sig_type=std_logic lab=vss}

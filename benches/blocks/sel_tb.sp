@@ -1,176 +1,248 @@
-sel_tb : sign flip through the selector into the interpolator
-* ---------------------------------------------------------------------------
-* sel_tb.sp : sign flip through the selector into the interpolator
-* ---------------------------------------------------------------------------
-.param count=32 sign_q=0
-.param period=400p edge=30p swing=0.3 rsource=250
-.param flip=2.05n logic_edge=50p
-.option method=gear reltol=1e-4
+ingrot_sel block testbench
+* ----------------------------------------------------------------------------
+* sel_tb.sp : selector in the whole IP, flips and path delays
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/xschem/ingrot_bias.sub
+.include $ROOT/build/xschem/ingrot_div2.sub
 .include $ROOT/build/xschem/ingrot_sel.sub
 .include $ROOT/build/xschem/ingrot_interp.sub
+.include $ROOT/build/xschem/ingrot_buf.sub
+.include $ROOT/benches/ingrot_ip.inc
+.include $ROOT/benches/divider_state.inc
+.option method=gear reltol=1e-4
+.param trim=3 units=32 sign_level=0 flip=10n
+.csparam vdd_level={vdd}
 
-* ---------------------------------------------------------------------------
-* Supply, bias and signs
-* ---------------------------------------------------------------------------
-vdd    vdd    0  {vdd}
-vss    vss    0  0
-iunit  vdd    ib 62.5u
-vsi    sign_i 0  pulse(0 {vdd} {flip} {logic_edge} {logic_edge} 10n 20n)
-vsq    sign_q 0  {sign_q*vdd}
+* ----------------------------------------------------------------------------
+* Supply, trim and register lines
+* ----------------------------------------------------------------------------
+vvdd    vdd     0   {vdd}
+vtrim0  trim0   0   {vdd*bit(trim,0)}
+vtrim1  trim1   0   {vdd*bit(trim,1)}
+vtrim2  trim2   0   {vdd*bit(trim,2)}
 
-* ---------------------------------------------------------------------------
-* Divider outputs, Q a quarter period behind I
-* ---------------------------------------------------------------------------
-vip  sip 0 pulse({vdd}       {vdd-swing} {period/2}   {edge} {edge} {period/2-edge} {period})
-vin  sin 0 pulse({vdd-swing} {vdd}       {period/2}   {edge} {edge} {period/2-edge} {period})
-vqp  sqp 0 pulse({vdd}       {vdd-swing} {3*period/4} {edge} {edge} {period/2-edge} {period})
-vqn  sqn 0 pulse({vdd-swing} {vdd}       {3*period/4} {edge} {edge} {period/2-edge} {period})
-rip  sip ip {rsource}
-rin  sin in {rsource}
-rqp  sqp qp {rsource}
-rqn  sqn qn {rsource}
+* Both signs flip together at flip, away from sign_level
+vsign_i sign_i  0   pulse({vdd*sign_level} {vdd*(1-sign_level)} {flip} 50p 50p 100n 200n)
+vsign_q sign_q  0   pulse({vdd*sign_level} {vdd*(1-sign_level)} {flip} 50p 50p 100n 200n)
 
-* ---------------------------------------------------------------------------
-* Thermometer lines
-* ---------------------------------------------------------------------------
-vt0  t0  0 {count >  0 ? vdd : 0}
-vt1  t1  0 {count >  1 ? vdd : 0}
-vt2  t2  0 {count >  2 ? vdd : 0}
-vt3  t3  0 {count >  3 ? vdd : 0}
-vt4  t4  0 {count >  4 ? vdd : 0}
-vt5  t5  0 {count >  5 ? vdd : 0}
-vt6  t6  0 {count >  6 ? vdd : 0}
-vt7  t7  0 {count >  7 ? vdd : 0}
-vt8  t8  0 {count >  8 ? vdd : 0}
-vt9  t9  0 {count >  9 ? vdd : 0}
-vt10 t10 0 {count > 10 ? vdd : 0}
-vt11 t11 0 {count > 11 ? vdd : 0}
-vt12 t12 0 {count > 12 ? vdd : 0}
-vt13 t13 0 {count > 13 ? vdd : 0}
-vt14 t14 0 {count > 14 ? vdd : 0}
-vt15 t15 0 {count > 15 ? vdd : 0}
-vt16 t16 0 {count > 16 ? vdd : 0}
-vt17 t17 0 {count > 17 ? vdd : 0}
-vt18 t18 0 {count > 18 ? vdd : 0}
-vt19 t19 0 {count > 19 ? vdd : 0}
-vt20 t20 0 {count > 20 ? vdd : 0}
-vt21 t21 0 {count > 21 ? vdd : 0}
-vt22 t22 0 {count > 22 ? vdd : 0}
-vt23 t23 0 {count > 23 ? vdd : 0}
-vt24 t24 0 {count > 24 ? vdd : 0}
-vt25 t25 0 {count > 25 ? vdd : 0}
-vt26 t26 0 {count > 26 ? vdd : 0}
-vt27 t27 0 {count > 27 ? vdd : 0}
-vt28 t28 0 {count > 28 ? vdd : 0}
-vt29 t29 0 {count > 29 ? vdd : 0}
-vt30 t30 0 {count > 30 ? vdd : 0}
-vt31 t31 0 {count > 31 ? vdd : 0}
-vt32 t32 0 {count > 32 ? vdd : 0}
-vt33 t33 0 {count > 33 ? vdd : 0}
-vt34 t34 0 {count > 34 ? vdd : 0}
-vt35 t35 0 {count > 35 ? vdd : 0}
-vt36 t36 0 {count > 36 ? vdd : 0}
-vt37 t37 0 {count > 37 ? vdd : 0}
-vt38 t38 0 {count > 38 ? vdd : 0}
-vt39 t39 0 {count > 39 ? vdd : 0}
-vt40 t40 0 {count > 40 ? vdd : 0}
-vt41 t41 0 {count > 41 ? vdd : 0}
-vt42 t42 0 {count > 42 ? vdd : 0}
-vt43 t43 0 {count > 43 ? vdd : 0}
-vt44 t44 0 {count > 44 ? vdd : 0}
-vt45 t45 0 {count > 45 ? vdd : 0}
-vt46 t46 0 {count > 46 ? vdd : 0}
-vt47 t47 0 {count > 47 ? vdd : 0}
-vt48 t48 0 {count > 48 ? vdd : 0}
-vt49 t49 0 {count > 49 ? vdd : 0}
-vt50 t50 0 {count > 50 ? vdd : 0}
-vt51 t51 0 {count > 51 ? vdd : 0}
-vt52 t52 0 {count > 52 ? vdd : 0}
-vt53 t53 0 {count > 53 ? vdd : 0}
-vt54 t54 0 {count > 54 ? vdd : 0}
-vt55 t55 0 {count > 55 ? vdd : 0}
-vt56 t56 0 {count > 56 ? vdd : 0}
-vt57 t57 0 {count > 57 ? vdd : 0}
-vt58 t58 0 {count > 58 ? vdd : 0}
-vt59 t59 0 {count > 59 ? vdd : 0}
-vt60 t60 0 {count > 60 ? vdd : 0}
-vt61 t61 0 {count > 61 ? vdd : 0}
-vt62 t62 0 {count > 62 ? vdd : 0}
-vt63 t63 0 {count > 63 ? vdd : 0}
+vt0   t0   0 {units > 0.5 ? vdd : 0}
+vtb0  tb0  0 {units > 0.5 ? 0 : vdd}
+vt1   t1   0 {units > 1.5 ? vdd : 0}
+vtb1  tb1  0 {units > 1.5 ? 0 : vdd}
+vt2   t2   0 {units > 2.5 ? vdd : 0}
+vtb2  tb2  0 {units > 2.5 ? 0 : vdd}
+vt3   t3   0 {units > 3.5 ? vdd : 0}
+vtb3  tb3  0 {units > 3.5 ? 0 : vdd}
+vt4   t4   0 {units > 4.5 ? vdd : 0}
+vtb4  tb4  0 {units > 4.5 ? 0 : vdd}
+vt5   t5   0 {units > 5.5 ? vdd : 0}
+vtb5  tb5  0 {units > 5.5 ? 0 : vdd}
+vt6   t6   0 {units > 6.5 ? vdd : 0}
+vtb6  tb6  0 {units > 6.5 ? 0 : vdd}
+vt7   t7   0 {units > 7.5 ? vdd : 0}
+vtb7  tb7  0 {units > 7.5 ? 0 : vdd}
+vt8   t8   0 {units > 8.5 ? vdd : 0}
+vtb8  tb8  0 {units > 8.5 ? 0 : vdd}
+vt9   t9   0 {units > 9.5 ? vdd : 0}
+vtb9  tb9  0 {units > 9.5 ? 0 : vdd}
+vt10  t10  0 {units > 10.5 ? vdd : 0}
+vtb10 tb10 0 {units > 10.5 ? 0 : vdd}
+vt11  t11  0 {units > 11.5 ? vdd : 0}
+vtb11 tb11 0 {units > 11.5 ? 0 : vdd}
+vt12  t12  0 {units > 12.5 ? vdd : 0}
+vtb12 tb12 0 {units > 12.5 ? 0 : vdd}
+vt13  t13  0 {units > 13.5 ? vdd : 0}
+vtb13 tb13 0 {units > 13.5 ? 0 : vdd}
+vt14  t14  0 {units > 14.5 ? vdd : 0}
+vtb14 tb14 0 {units > 14.5 ? 0 : vdd}
+vt15  t15  0 {units > 15.5 ? vdd : 0}
+vtb15 tb15 0 {units > 15.5 ? 0 : vdd}
+vt16  t16  0 {units > 16.5 ? vdd : 0}
+vtb16 tb16 0 {units > 16.5 ? 0 : vdd}
+vt17  t17  0 {units > 17.5 ? vdd : 0}
+vtb17 tb17 0 {units > 17.5 ? 0 : vdd}
+vt18  t18  0 {units > 18.5 ? vdd : 0}
+vtb18 tb18 0 {units > 18.5 ? 0 : vdd}
+vt19  t19  0 {units > 19.5 ? vdd : 0}
+vtb19 tb19 0 {units > 19.5 ? 0 : vdd}
+vt20  t20  0 {units > 20.5 ? vdd : 0}
+vtb20 tb20 0 {units > 20.5 ? 0 : vdd}
+vt21  t21  0 {units > 21.5 ? vdd : 0}
+vtb21 tb21 0 {units > 21.5 ? 0 : vdd}
+vt22  t22  0 {units > 22.5 ? vdd : 0}
+vtb22 tb22 0 {units > 22.5 ? 0 : vdd}
+vt23  t23  0 {units > 23.5 ? vdd : 0}
+vtb23 tb23 0 {units > 23.5 ? 0 : vdd}
+vt24  t24  0 {units > 24.5 ? vdd : 0}
+vtb24 tb24 0 {units > 24.5 ? 0 : vdd}
+vt25  t25  0 {units > 25.5 ? vdd : 0}
+vtb25 tb25 0 {units > 25.5 ? 0 : vdd}
+vt26  t26  0 {units > 26.5 ? vdd : 0}
+vtb26 tb26 0 {units > 26.5 ? 0 : vdd}
+vt27  t27  0 {units > 27.5 ? vdd : 0}
+vtb27 tb27 0 {units > 27.5 ? 0 : vdd}
+vt28  t28  0 {units > 28.5 ? vdd : 0}
+vtb28 tb28 0 {units > 28.5 ? 0 : vdd}
+vt29  t29  0 {units > 29.5 ? vdd : 0}
+vtb29 tb29 0 {units > 29.5 ? 0 : vdd}
+vt30  t30  0 {units > 30.5 ? vdd : 0}
+vtb30 tb30 0 {units > 30.5 ? 0 : vdd}
+vt31  t31  0 {units > 31.5 ? vdd : 0}
+vtb31 tb31 0 {units > 31.5 ? 0 : vdd}
+vt32  t32  0 {units > 32.5 ? vdd : 0}
+vtb32 tb32 0 {units > 32.5 ? 0 : vdd}
+vt33  t33  0 {units > 33.5 ? vdd : 0}
+vtb33 tb33 0 {units > 33.5 ? 0 : vdd}
+vt34  t34  0 {units > 34.5 ? vdd : 0}
+vtb34 tb34 0 {units > 34.5 ? 0 : vdd}
+vt35  t35  0 {units > 35.5 ? vdd : 0}
+vtb35 tb35 0 {units > 35.5 ? 0 : vdd}
+vt36  t36  0 {units > 36.5 ? vdd : 0}
+vtb36 tb36 0 {units > 36.5 ? 0 : vdd}
+vt37  t37  0 {units > 37.5 ? vdd : 0}
+vtb37 tb37 0 {units > 37.5 ? 0 : vdd}
+vt38  t38  0 {units > 38.5 ? vdd : 0}
+vtb38 tb38 0 {units > 38.5 ? 0 : vdd}
+vt39  t39  0 {units > 39.5 ? vdd : 0}
+vtb39 tb39 0 {units > 39.5 ? 0 : vdd}
+vt40  t40  0 {units > 40.5 ? vdd : 0}
+vtb40 tb40 0 {units > 40.5 ? 0 : vdd}
+vt41  t41  0 {units > 41.5 ? vdd : 0}
+vtb41 tb41 0 {units > 41.5 ? 0 : vdd}
+vt42  t42  0 {units > 42.5 ? vdd : 0}
+vtb42 tb42 0 {units > 42.5 ? 0 : vdd}
+vt43  t43  0 {units > 43.5 ? vdd : 0}
+vtb43 tb43 0 {units > 43.5 ? 0 : vdd}
+vt44  t44  0 {units > 44.5 ? vdd : 0}
+vtb44 tb44 0 {units > 44.5 ? 0 : vdd}
+vt45  t45  0 {units > 45.5 ? vdd : 0}
+vtb45 tb45 0 {units > 45.5 ? 0 : vdd}
+vt46  t46  0 {units > 46.5 ? vdd : 0}
+vtb46 tb46 0 {units > 46.5 ? 0 : vdd}
+vt47  t47  0 {units > 47.5 ? vdd : 0}
+vtb47 tb47 0 {units > 47.5 ? 0 : vdd}
+vt48  t48  0 {units > 48.5 ? vdd : 0}
+vtb48 tb48 0 {units > 48.5 ? 0 : vdd}
+vt49  t49  0 {units > 49.5 ? vdd : 0}
+vtb49 tb49 0 {units > 49.5 ? 0 : vdd}
+vt50  t50  0 {units > 50.5 ? vdd : 0}
+vtb50 tb50 0 {units > 50.5 ? 0 : vdd}
+vt51  t51  0 {units > 51.5 ? vdd : 0}
+vtb51 tb51 0 {units > 51.5 ? 0 : vdd}
+vt52  t52  0 {units > 52.5 ? vdd : 0}
+vtb52 tb52 0 {units > 52.5 ? 0 : vdd}
+vt53  t53  0 {units > 53.5 ? vdd : 0}
+vtb53 tb53 0 {units > 53.5 ? 0 : vdd}
+vt54  t54  0 {units > 54.5 ? vdd : 0}
+vtb54 tb54 0 {units > 54.5 ? 0 : vdd}
+vt55  t55  0 {units > 55.5 ? vdd : 0}
+vtb55 tb55 0 {units > 55.5 ? 0 : vdd}
+vt56  t56  0 {units > 56.5 ? vdd : 0}
+vtb56 tb56 0 {units > 56.5 ? 0 : vdd}
+vt57  t57  0 {units > 57.5 ? vdd : 0}
+vtb57 tb57 0 {units > 57.5 ? 0 : vdd}
+vt58  t58  0 {units > 58.5 ? vdd : 0}
+vtb58 tb58 0 {units > 58.5 ? 0 : vdd}
+vt59  t59  0 {units > 59.5 ? vdd : 0}
+vtb59 tb59 0 {units > 59.5 ? 0 : vdd}
+vt60  t60  0 {units > 60.5 ? vdd : 0}
+vtb60 tb60 0 {units > 60.5 ? 0 : vdd}
+vt61  t61  0 {units > 61.5 ? vdd : 0}
+vtb61 tb61 0 {units > 61.5 ? 0 : vdd}
+vt62  t62  0 {units > 62.5 ? vdd : 0}
+vtb62 tb62 0 {units > 62.5 ? 0 : vdd}
+vt63  t63  0 {units > 63.5 ? vdd : 0}
+vtb63 tb63 0 {units > 63.5 ? 0 : vdd}
 
-* ---------------------------------------------------------------------------
-* Blocks and buffer input load
-* ---------------------------------------------------------------------------
-xsel  vdd vss ip in qp qn sign_i sign_q ap an bp bn ingrot_sel
-xint  vdd vss ap an bp bn ib outp outn
-+ t0  t1  t2  t3  t4  t5  t6  t7  t8  t9  t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ ingrot_interp
-cinp  outp 0 20f
-cinn  outn 0 20f
-
-.save v(sip) v(sin) v(ap) v(an) v(bp) v(bn) v(sign_i)
-.save v(xsel.straight_i_n) v(xsel.cross_i_n)
+.save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+.save v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(sign_i)
+.save v(xdut.xsel.straight_i_n) v(xdut.xsel.cross_i_n)
+.save v(xdut.xsel.straight_q_n) v(xdut.xsel.cross_q_n)
 
 .control
-tran 1p 4.4n 0 2p
+set wr_singlescale
+set wr_vecnames
+let carrier = 400e-12
 
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* Straight and crossed path delays
+* ----------------------------------------------------------------------------
+* Delay from the latch crossing to the selector output crossing, mean of two
+* rising and two falling edges. With the signs high the outputs follow the
+* complement, so the source difference is turned over.
+foreach level 0 1
+  alterparam sign_level=$level
+  reset
+  tran 1p 2.9n 0 1p
+  let turn = 1 - 2*$level
+  let i_source = turn*(v(xdut.ip) - v(xdut.in))
+  let q_source = turn*(v(xdut.qp) - v(xdut.qn))
+  let a_diff = v(xdut.ap) - v(xdut.an)
+  let b_diff = v(xdut.bp) - v(xdut.bn)
+  meas tran i_rise1 when i_source=0 rise=1 td=1.6n
+  meas tran i_rise2 when i_source=0 rise=2 td=1.6n
+  meas tran i_fall1 when i_source=0 fall=1 td=1.6n
+  meas tran i_fall2 when i_source=0 fall=2 td=1.6n
+  meas tran a_rise1 when a_diff=0 rise=1 td=i_rise1
+  meas tran a_rise2 when a_diff=0 rise=1 td=i_rise2
+  meas tran a_fall1 when a_diff=0 fall=1 td=i_fall1
+  meas tran a_fall2 when a_diff=0 fall=1 td=i_fall2
+  meas tran q_rise1 when q_source=0 rise=1 td=1.6n
+  meas tran q_rise2 when q_source=0 rise=2 td=1.6n
+  meas tran q_fall1 when q_source=0 fall=1 td=1.6n
+  meas tran q_fall2 when q_source=0 fall=2 td=1.6n
+  meas tran b_rise1 when b_diff=0 rise=1 td=q_rise1
+  meas tran b_rise2 when b_diff=0 rise=1 td=q_rise2
+  meas tran b_fall1 when b_diff=0 fall=1 td=q_fall1
+  meas tran b_fall2 when b_diff=0 fall=1 td=q_fall2
+  let delay_i = (a_rise1 - i_rise1) + (a_rise2 - i_rise2) + (a_fall1 - i_fall1) + (a_fall2 - i_fall2)
+  let delay_q = (b_rise1 - q_rise1) + (b_rise2 - q_rise2) + (b_fall1 - q_fall1) + (b_fall2 - q_fall2)
+  let delay_i_ps = 1e12*delay_i/4
+  let delay_q_ps = 1e12*delay_q/4
+  print delay_i_ps delay_q_ps
+  set delay_i_$level = "$&delay_i_ps"
+  set delay_q_$level = "$&delay_q_ps"
+end
+let straight_i_ps = $delay_i_0
+let crossed_i_ps = $delay_i_1
+let straight_q_ps = $delay_q_0
+let crossed_q_ps = $delay_q_1
+let mismatch_i_deg = 360e-12*(crossed_i_ps - straight_i_ps)/carrier
+let mismatch_q_deg = 360e-12*(crossed_q_ps - straight_q_ps)/carrier
+print straight_i_ps crossed_i_ps straight_q_ps crossed_q_ps mismatch_i_deg mismatch_q_deg
+
+* ----------------------------------------------------------------------------
 * Break before make
-* ---------------------------------------------------------------------------
-let straight = v(xsel.straight_i_n)
-let cross = v(xsel.cross_i_n)
+* ----------------------------------------------------------------------------
+* Both signs rise at 2 ns. The gap runs from the opening gate's rising
+* vdd/2 crossing to the closing gate's falling one, and the higher of the two
+* gates must stay above vdd/2 through the flip.
+alterparam sign_level=0
+alterparam flip=2n
+reset
+tran 1p 3.2n 0 1p
+wrdata flip.txt v(xdut.ip) v(xdut.in) v(xdut.ap) v(xdut.an) v(xdut.xsel.straight_i_n) v(xdut.xsel.cross_i_n)
+let half = vdd_level/2
+let straight = v(xdut.xsel.straight_i_n)
+let cross = v(xdut.xsel.cross_i_n)
 let higher = (straight + cross)/2 + abs(straight - cross)/2
-meas tran straight_off when straight=0.6 rise=1
-meas tran cross_on when cross=0.6 fall=1
-let break_ps = 1e12*(cross_on - straight_off)
-meas tran gate_high_min min higher from=2n to=2.6n
-print break_ps gate_high_min
-
-* ---------------------------------------------------------------------------
-* Straight and crossed delay, same input edge direction
-* ---------------------------------------------------------------------------
-let input = v(sip) - v(sin)
-let gate_a = v(ap) - v(an)
-let gate_common = (v(ap) + v(an))/2
-meas tran in_before when input=0 rise=1 td=1.5n
-meas tran gate_before when gate_a=0 cross=1 td=1.5n
-meas tran in_before_fall when input=0 fall=1 td=1.5n
-meas tran gate_before_fall when gate_a=0 cross=1 td=1.7n
-meas tran in_after when input=0 rise=1 td=3.5n
-meas tran gate_after when gate_a=0 cross=1 td=3.5n
-meas tran in_after_fall when input=0 fall=1 td=3.5n
-meas tran gate_after_fall when gate_a=0 cross=1 td=3.7n
-let straight_rise_ps = 1e12*(gate_before - in_before)
-let straight_fall_ps = 1e12*(gate_before_fall - in_before_fall)
-let crossed_rise_ps = 1e12*(gate_after - in_after)
-let crossed_fall_ps = 1e12*(gate_after_fall - in_after_fall)
-let straight_ps = (straight_rise_ps + straight_fall_ps)/2
-let crossed_ps = (crossed_rise_ps + crossed_fall_ps)/2
-let mismatch_ps = crossed_ps - straight_ps
-print straight_rise_ps straight_fall_ps crossed_rise_ps crossed_fall_ps
-print straight_ps crossed_ps mismatch_ps
-
-* ---------------------------------------------------------------------------
-* Settling after the flip, edge by edge
-* ---------------------------------------------------------------------------
-meas tran in_1 when input=0 cross=1 td=2.1n
-meas tran gate_1 when gate_a=0 cross=1 td=2.1n
-meas tran in_2 when input=0 cross=2 td=2.1n
-meas tran gate_2 when gate_a=0 cross=2 td=2.1n
-meas tran in_3 when input=0 cross=3 td=2.1n
-meas tran gate_3 when gate_a=0 cross=3 td=2.1n
-meas tran in_4 when input=0 cross=4 td=2.1n
-meas tran gate_4 when gate_a=0 cross=4 td=2.1n
-let delay_1_ps = 1e12*(gate_1 - in_1)
-let delay_2_ps = 1e12*(gate_2 - in_2)
-let delay_3_ps = 1e12*(gate_3 - in_3)
-let delay_4_ps = 1e12*(gate_4 - in_4)
-meas tran common_before avg gate_common from=1.2n to=2.0n
-meas tran common_settled avg gate_common from=2.6n to=3.0n
-meas tran common_late avg gate_common from=3.6n to=4.4n
-print delay_1_ps delay_2_ps delay_3_ps delay_4_ps common_before common_settled common_late
+meas tran straight_off when straight=half rise=1 td=1.9n
+meas tran cross_on when cross=half fall=1 td=1.9n
+meas tran gate_high_min_i min higher from=1.9n to=2.6n
+let gap_i_ps = 1e12*(cross_on - straight_off)
+let straight = v(xdut.xsel.straight_q_n)
+let cross = v(xdut.xsel.cross_q_n)
+let higher = (straight + cross)/2 + abs(straight - cross)/2
+meas tran straight_off when straight=half rise=1 td=1.9n
+meas tran cross_on when cross=half fall=1 td=1.9n
+meas tran gate_high_min_q min higher from=1.9n to=2.6n
+let gap_q_ps = 1e12*(cross_on - straight_off)
+print gap_i_ps gap_q_ps gate_high_min_i gate_high_min_q
+if gap_i_ps <= 0 | gap_q_ps <= 0 | gate_high_min_i < half | gate_high_min_q < half
+  echo "ERROR: the selector makes before it breaks"
+  quit 1
+end
+quit
 .endc
 .end

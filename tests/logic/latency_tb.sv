@@ -10,7 +10,7 @@ module latency_tb;
     logic        rst_n = 1'b0;
     logic [6:0]  code = 7'd0;
     logic        sign_i, sign_q;
-    logic [63:0] therm;
+    logic [63:0] therm, therm_n;
     int          errors = 0;
 
     ingrot_ctrl dut (.*);
@@ -30,7 +30,7 @@ module latency_tb;
         #1 code = next;
         @(posedge upd_clk);
         #0.1;
-        if (ones(therm) != units || sign_i !== want_i || sign_q !== want_q) begin
+        if (ones(therm) != units || therm_n !== ~therm || sign_i !== want_i || sign_q !== want_q) begin
             $display("FAIL code %0d: %0d units, signs %b%b after one edge", next, ones(therm), sign_i, sign_q);
             errors++;
         end

@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+# test_post.py : bench figures from synthetic waveform files
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phase  # noqa: E402
+import post  # noqa: E402
+import timing  # noqa: E402
+from phase import MeasurementError  # noqa: E402
+
+VDD = 1.2
+STEP = 2e-12
+
+
+def divider_columns(time):
+    level = np.where(np.floor((time + 100e-12) / 200e-12) % 2 == 1, 0.15, -0.15)
+    return {post.Q_P: 1.0 + level, post.Q_N: 1.0 - level}
+
+
+def carrier(time, delays, changes):
+    """A square carrier whose rising edges lie at delays[k] after changes[k]."""
+    delay = np.full_like(time, delays[0])
+    for change, value in zip(changes[1:], delays[1:]):
+        delay[time >= change] = value
+    wave = np.clip(4 * np.sin(2 * np.pi * (time - delay) / 400e-12), -1.0, 1.0)
+    return VDD / 2 * (1 + wave)
+
+
+def line_columns(time, codes, changes):
+    columns = {name: np.zeros_like(time) for name in post.LINES}
+    for code, change in zip(codes, changes):
+        units, sign_i, sign_q = timing.code_lines(code)
+        after = time >= change
+        columns["v(sign_i)"][after] = sign_i * VDD
+        columns["v(sign_q)"][after] = sign_q * VDD
+        columns["v(units_b)"][after] = units
+        columns["v(units_a)"][after] = 64 - units
+    return columns
+
+
+def write(path, time, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header="time " + " ".join(names), comments="")
+
+
+def chain_files(folder, segment, error_code=None, error_ps=0.0, stale_slot=None):
+    time = np.arange(0.0, 139.8125e-9, STEP)
+    codes = [timing.chain_code(32 * segment + slot) for slot in range(-1, 32)]
+    changes = [0.0] + [timing.edge(timing.FIRST_SAMPLE + index, timing.CHAIN_PERIOD) + 0.7e-9
+                       for index in range(1, 33)]
+    delays = [code / 128 * 400e-12 + (error_ps * 1e-12 if code == error_code else 0.0) for code in codes]
+    line_codes = list(codes)
+    if stale_slot is not None:
+        line_codes[stale_slot + 1] = line_codes[stale_slot]
+    columns = {post.OUT: carrier(time, delays, changes), **divider_columns(time),
+               **line_columns(time, line_codes, changes)}
+    write(folder / "chain.txt", time, columns)
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_chain_of_an_ideal_carrier_reads_no_error(tmp_path, capsys):
+    chain_files(tmp_path, segment=1)
+    post.chain(tmp_path, VDD, 1)
+    result = figures(capsys.readouterr().out)
+    assert result["phase_error_lsb"] == pytest.approx(0.0, abs=0.02)
+    assert result["swing_pct"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_chain_sees_one_late_code(tmp_path, capsys):
+    code = timing.chain_code(32 + 5)
+    chain_files(tmp_path, segment=1, error_code=code, error_ps=4.0)
+    post.chain(tmp_path, VDD, 1)
+    # 4 ps is 1.28 LSB, less its share of the mean
+    assert figures(capsys.readouterr().out)["phase_error_lsb"] == pytest.approx(1.28 * 31 / 32, abs=0.03)
+
+
+def test_chain_with_stale_lines_fails(tmp_path):
+    chain_files(tmp_path, segment=0, stale_slot=7)
+    with pytest.raises(MeasurementError, match="has not acted"):
+        post.chain(tmp_path, VDD, 0)
+
+
+def settling_files(folder, settle_ns):
+    """Each code's edges start 30 ps off and are on time settle_ns after its sampling edge."""
+    time = np.arange(0.0, 80.25e-9, STEP)
+    codes = timing.SETTLING_CODES
+    samples = [timing.edge(timing.FIRST_SAMPLE + timing.SETTLING_HOLD * index, timing.UPDATE_PERIOD)
+               for index in range(len(codes))]
+    changes, delays = [0.0], [0.0]
+    for code, sample in zip(codes, samples):
+        changes += [sample + 0.7e-9, sample + settle_ns * 1e-9]
+        delays += [code / 128 * 400e-12 + 30e-12, code / 128 * 400e-12]
+    columns = {post.OUT: carrier(time, delays, changes), **divider_columns(time),
+               **line_columns(time, codes, [sample + 0.7e-9 for sample in samples])}
+    write(folder / "settling.txt", time, columns)
+
+
+def test_settling_of_known_steps(tmp_path, capsys):
+    settling_files(tmp_path, 2.5)
+    post.settling(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out)["settle_ns"] == pytest.approx(2.5, abs=0.25)
+    assert out.count("settles in") == len(timing.SETTLING_STEPS)
+
+
+def test_slower_settling_reads_longer(tmp_path, capsys):
+    settling_files(tmp_path, 3.6)
+    post.settling(tmp_path, VDD)
+    assert figures(capsys.readouterr().out)["settle_ns"] == pytest.approx(3.6, abs=0.25)
+
+
+def test_dnl_of_held_codes(tmp_path, capsys):
+    time = np.arange(0.0, 3e-9, STEP)
+    for code in range(33):
+        delay = code / 128 * 400e-12 + (1.5e-12 if code == 9 else 0.0)
+        write(tmp_path / f"dnl_{code}.txt", time,
+              {post.OUT: carrier(time, [delay], [0.0]), **divider_columns(time)})
+    post.dnl(tmp_path, VDD)
+    # code 9 is 0.48 LSB late, so the steps into and out of it are off by that much
+    assert figures(capsys.readouterr().out)["dnl_lsb"] == pytest.approx(0.48, abs=0.02)
+
+
+def test_dnl_with_a_missing_code_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="code 0"):
+        post.dnl(tmp_path, VDD)

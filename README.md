@@ -4,18 +4,19 @@ ingrot is a phase-modulator IP for the phase path of a polar transmitter on
 IHP SG13G2. It takes a 5 GHz differential clock and a 7-bit phase code and
 delivers a constant-envelope 2.5 GHz CMOS carrier whose phase is the code
 times 2.8125 degrees. A CML divide-by-2 makes quadrature phases, two crossing
-switches pick the quadrant, and a current-steering interpolator with 64 unit
+switches pick the quadrant, one CML driver per path restores the edges at the
+interpolator's pair gates, and a current-steering interpolator with 64 unit
 tails, shared between its I and Q pairs and steered by an arctangent-corrected
 thermometer table, sets the phase within the quadrant. A limiting buffer turns
 the filtered sum into a rail-to-rail edge.
 
 ```
- clk_p/n ─► DIV2 ──I──► SEL_I ──±I──► pair A ┐                                 ┌─► limiting ─► out
- 5 GHz    (trim[2:0])                         ├─ loads ─ sum ─► linear stages ─┘   stages    (50 fF)
-           └──Q──► SEL_Q ──±Q──► pair B ┘        (three poles before the first limiting stage)
-                     ▲                ▲ 64 unit tails, each steered to A or B
- code[6:0] ─► decoder ─► retiming register (upd_clk 250 MHz) ─► sign_i, sign_q, therm[63:0]
- ibias ─► BIAS ─► divider, unit and buffer tails
+ clk_p/n ─► DIV2 ──I──► SEL_I ──±I──► DRV_A ─► pair A ┐                                 ┌─► limiting ─► out
+ 5 GHz    (trim[2:0])                                  ├─ loads ─ sum ─► linear stages ─┘   stages    (50 fF)
+           └──Q──► SEL_Q ──±Q──► DRV_B ─► pair B ┘        (three poles before the first limiting stage)
+                     ▲                    ▲ 64 unit tails, each steered to A or B
+ code[6:0] ─► decoder ─► retiming register (upd_clk 250 MHz) ─► sign_i, sign_q, therm[63:0], therm_n[63:0]
+ ibias ─► BIAS ─► divider, driver, unit and buffer tails
 ```
 
 ## Results
