@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/%.sub)
 all: netlist
 
 # Leaf netlists
-netlist: $(NETLISTS) build/rtl/ingrot_ctrl.vvp
+netlist: $(NETLISTS) build/rtl/ingrot_ctrl_cosim.so
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -24,10 +24,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym)
 build/xschem/%.sub: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^[^*]/s/^\*+/+/' $< > $@
 
-# Logic for the benches' d_cosim
-build/rtl/ingrot_ctrl.vvp: rtl/ingrot_ctrl.sv benches/ingrot_ctrl_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ benches/ingrot_ctrl_cosim.sv rtl/ingrot_ctrl.sv
+# Logic for the benches' d_cosim, through Verilator
+# vlnggen names its library after the first source ending in .v, so the
+# sources are copied under that extension.
+build/rtl/ingrot_ctrl_cosim.so: rtl/ingrot_ctrl.sv benches/ingrot_ctrl_cosim.sv
+	rm -rf build/rtl/cosim
+	mkdir -p build/rtl/cosim
+	cp benches/ingrot_ctrl_cosim.sv build/rtl/cosim/ingrot_ctrl_cosim.v
+	cp rtl/ingrot_ctrl.sv build/rtl/cosim/ingrot_ctrl.v
+	cd build/rtl/cosim && ngspice vlnggen -- --top-module ingrot_ctrl_cosim ingrot_ctrl_cosim.v ingrot_ctrl.v \
+	  < /dev/null > vlnggen.log 2>&1
+	@test -f build/rtl/cosim/ingrot_ctrl_cosim.so || { tail -30 build/rtl/cosim/vlnggen.log; exit 1; }
+	cp build/rtl/cosim/ingrot_ctrl_cosim.so $@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,9 +4,9 @@
 
 `timescale 1ns / 1ps
 
-// Output ports are at most 32 bits wide, because d_cosim under Icarus
-// passes only the low 32 bits of a wider port and hangs past 64 bits.
-// Each port maps to the node vector most significant bit first.
+// Output ports are at most 32 bits wide, because d_cosim's Verilator shim
+// moves each bit with a shift of a 32-bit integer. Each port maps to the
+// node vector most significant bit first.
 module ingrot_ctrl_cosim (
     input  logic [8:0]  pins_in,
     output logic [1:0]  signs,

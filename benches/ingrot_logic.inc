@@ -23,7 +23,7 @@ alogic [d_rst_n d_upd_clk d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code
 + d_tb26 d_tb25 d_tb24 d_tb23 d_tb22 d_tb21 d_tb20 d_tb19 d_tb18 d_tb17 d_tb16 d_tb15 d_tb14
 + d_tb13 d_tb12 d_tb11 d_tb10 d_tb9 d_tb8 d_tb7 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0]
 + logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ingrot_ctrl.vvp"] delay={tco}
+.model logic d_cosim simulation="$ROOT/build/rtl/ingrot_ctrl_cosim.so" delay={tco}
 alogic_out [d_sign_i d_sign_q d_t63 d_t62 d_t61 d_t60 d_t59 d_t58 d_t57 d_t56 d_t55 d_t54 d_t53
 + d_t52 d_t51 d_t50 d_t49 d_t48 d_t47 d_t46 d_t45 d_t44 d_t43 d_t42 d_t41 d_t40 d_t39 d_t38
 + d_t37 d_t36 d_t35 d_t34 d_t33 d_t32 d_t31 d_t30 d_t29 d_t28 d_t27 d_t26 d_t25 d_t24 d_t23

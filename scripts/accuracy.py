@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocksim  # noqa: E402
+import command  # noqa: E402
 import phase  # noqa: E402
 import post  # noqa: E402
 import timing  # noqa: E402
@@ -94,6 +95,8 @@ def simulate(name, text, corner):
     deck = ROOT / "build" / "accuracy" / f"{name}.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
+    # includes are written out, so that $ROOT inside them is resolved too
+    deck.write_text(command.inlined(deck))
     start = time.time()
     code, log, folder = blocksim.run(deck, corner)
     if code != 0:

@@ -15,45 +15,38 @@ PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-# Mirror fingers are 2 um at L=0.5u, 10 uA each off the 40 uA diode.
+# Every NMOS mirror finger (1.2u/0.3u) carries 10 uA of the 40 uA on ib, and
+# every PMOS bleed finger (1.6u/0.3u) 10 uA of the 20 uA in the PMOS diode.
 
 FINGER      = 1.2
 TAIL_L      = 0.3
-LIN_FINGERS = (10, 10)  # 100 uA per linear-stage side
-LIN_PAIR    = ((8.0, 0.3, 2), (8.0, 0.3, 2))
-LIN_RS      = (2000.0, 2000.0)
-LIN_RL      = (4700.0, 7500.0)  # stage 2 is loaded by Rb as well
-LIN_RG      = (0.0, 0.0) # gate resistors of stages 1 and 2
-LIN_CAP     = 0.0       # differential pole capacitor, fF
-LIN_CN      = 5.0       # fF, cancels the pair overlap capacitance
-PFINGER     = 1.6       # PMOS bleed fingers, 10 uA each
-BLEED_L     = 0.2
-BLEED       = (5, 7)    # 10 uA fingers per side
-BLEED_REF   = 2         # 20 uA into the PMOS diode
+PFINGER     = 1.6
+PFINGER_L   = 0.3
+BLEED_REF   = 2
 
-COUPLE_C    = 40.0      # fF
-COUPLE_R    = 12500.0
-POLE_R      = 0.0       # series into the limiter gate
-POLE_C      = 5.0       # fF, differential across the limiter gates
-REF_R       = 20000.0   # 10 uA, vref 0.2 V below vdd
-REF_C       = 0.0       # fF, vref to vdd
+# Linear stages: tail fingers per side, pair (w, l, ng), degeneration, load,
+# bleed fingers
+LINEAR      = ((5, (4.0, 0.13, 2), 3800.0, 7500.0, 3),
+               (5, (4.0, 0.13, 2), 2400.0, 7500.0, 3))
+LIN_CN      = 2.5
 
-# Limiting stages: tail fingers, pair width, load, high-pass source capacitor (fF)
-LIMITER     = ((10, 5.0, 5500.0, 0.0),
-               (10, 5.0, 5500.0, 50.0),
-               (10, 5.0, 5500.0, 50.0),
-               (10, 5.0, 5500.0, 50.0),
-               (10, 4.0, 4000.0, 0.0))
+# Limiting stages: tail fingers, pair (w, ng), load. At ss_cold each stage
+# gives only 1.7 to 1.9 at 2.5 GHz, so four are needed to switch the
+# converter fully at code 16.
+LIMITER     = ((16, (4.0, 2), 4400.0),
+               (16, (4.0, 2), 4400.0),
+               (20, (4.0, 2), 3500.0),
+               (20, (4.0, 2), 3500.0))
 
-CONV_C      = 60.0      # fF into each inverter gate
-CONV_RB     = 20000.0   # gate bias resistors
-CONV_INV    = (2.0, 4.0)
-CONV_RATIO  = 5         # inverter to replica width, 10 uA replicas
-CONV_KEEP   = None      # (wn, wp, l) of cross-coupled keepers
-CHAIN       = ((1.5, 2.0), (6.0, 8.0))
+# Differential to CMOS: pair width, tail fingers, mirror PMOS (w, l), then
+# the inverters for 50 fF
+CONV        = (4.0, 20, (4.0, 0.13))
+CONV_RF     = 20000.0
+CHAIN       = ((1.5, 3.0), (3.0, 5.0), (8.0, 16.0))
 
-WIRES = {"cw_o2p": ("o2p", 5), "cw_o2n": ("o2n", 5), "cw_cmlp": ("cmlp", 3),
-         "cw_cmln": ("cmln", 3), "cw_out": ("out", 5)}
+WIRES       = {"cw_o1p": ("o1p", 3), "cw_o1n": ("o1n", 3),
+               "cw_gp": ("gp", 3), "cw_gn": ("gn", 3),
+               "cw_out": ("out", 5)}
 
 
 # ---------------------------------------------------------------------------
@@ -96,10 +89,10 @@ D = []
 
 
 def mos(name, kind, d, g, s, w, l, ng=1, why=""):
-    D.append((name, kind, d, g, s, w, l, ng, why))
+    D.append((name, kind, d, g, s, round(w, 3), l, ng, why))
 
 
-def res(name, p, m, ohms, width=0.5, why=""):
+def res(name, p, m, ohms, why="", width=0.5):
     D.append((name, "r", p, m, width, rppd_length(ohms, width), why))
 
 
@@ -108,114 +101,74 @@ def mim(name, c0, c1, femto, why=""):
     D.append((name, "c", c0, c1, side, side, why))
 
 
-def wire(name, p, m, femto, why=""):
-    D.append((name, "cw", p, m, f"{femto}f", why))
+def wire(name, p, m, femto):
+    D.append((name, "cw", p, m, f"{femto}f", ""))
 
 
 def tail(name, drain, fingers, why=""):
-    mos(name, "n", drain, "ib", "vss", round(FINGER * fingers, 3), TAIL_L, fingers, why)
+    mos(name, "n", drain, "ib", "vss", FINGER * fingers, TAIL_L, fingers, why)
+
+
+def bleed(name, drain, fingers, why=""):
+    mos(name, "p", drain, "pb", "vdd", PFINGER * fingers, PFINGER_L, fingers, why)
 
 
 def devices():
     D.clear()
 
     # bias
-    tail("Mb", "ib", 4, "diode, 10 uA per 2 um finger")
-    tail("Mref", "vref", 1, "10 uA into Rref")
-    res("Rref", "vdd", "vref", REF_R, why="limiter gate bias below vdd")
-    if REF_C:
-        mim("Cref", "vdd", "vref", REF_C, "")
-    tail("Mbr", "pb", BLEED_REF, "PMOS bleed reference")
-    mos("Mpd", "p", "pb", "pb", "vdd", PFINGER * BLEED_REF, BLEED_L, BLEED_REF, "bleed diode")
+    tail("Mb", "ib", 4, "diode, 10 uA per finger")
+    tail("Mbr", "pb", BLEED_REF, "20 uA into the PMOS diode")
+    mos("Mpd", "p", "pb", "pb", "vdd", PFINGER * BLEED_REF, PFINGER_L, BLEED_REF, "PMOS diode for the bleeds")
 
     # linear stages
     for stage, (inp, inn) in ((1, ("inp", "inn")), (2, ("o1p", "o1n"))):
-        op, on = f"o{stage}p", f"o{stage}n"
+        fingers, (w, l, ng), degeneration, load, bleeds = LINEAR[stage - 1]
+        op, on = (f"o{stage}p", f"o{stage}n") if stage == 1 else ("gp", "gn")
         sp, sn = f"s{stage}p", f"s{stage}n"
-        w, l, ng = LIN_PAIR[stage - 1]
-        if LIN_RG[stage - 1]:
-            res(f"Rg{stage}p", inp, f"g{stage}p", LIN_RG[stage - 1], why="pole on the degeneration zero")
-            res(f"Rg{stage}n", inn, f"g{stage}n", LIN_RG[stage - 1], why="")
-            inp, inn = f"g{stage}p", f"g{stage}n"
-        mos(f"M{stage}p", "n", on, inp, sp, w, l, ng, "L=0.3u for threshold headroom")
-        mos(f"M{stage}n", "n", op, inn, sn, w, l, ng, "")
-        tail(f"Mt{stage}p", sp, LIN_FINGERS[stage - 1], "split tail")
-        tail(f"Mt{stage}n", sn, LIN_FINGERS[stage - 1], "")
-        res(f"Rs{stage}", sp, sn, LIN_RS[stage - 1], why="degeneration")
-        load, bleed = LIN_RL[stage - 1], BLEED[stage - 1]
-        res(f"R{stage}p", "vdd", op, load, why="load")
-        res(f"R{stage}n", "vdd", on, load, why="")
-        mos(f"Mk{stage}p", "p", op, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "bleed keeps the load drop small")
-        mos(f"Mk{stage}n", "p", on, "pb", "vdd", PFINGER * bleed, BLEED_L, bleed, "")
-        if LIN_CN:
-            mim(f"Cn{stage}p", inp, op, LIN_CN * w / 8, "neutralises Cgd of the opposite device")
-            mim(f"Cn{stage}n", inn, on, LIN_CN * w / 8, "")
-        if LIN_CAP:
-            mim(f"C{stage}", op, on, LIN_CAP, "pole trim")
-
-    # coupling into the limiter
-    cp, cn = ("cp", "cn") if POLE_R else ("gp", "gn")
-    mim("Ccp", "o2p", cp, COUPLE_C, "large against the limiter gate")
-    mim("Ccn", "o2n", cn, COUPLE_C, "")
-    res("Rbp", cp, "vref", COUPLE_R, why="0.5 ns with Ccp")
-    res("Rbn", cn, "vref", COUPLE_R, why="")
-    if POLE_R:
-        res("Rpp", "cp", "gp", POLE_R, why="fourth pole with the gate")
-        res("Rpn", "cn", "gn", POLE_R, why="")
-        if POLE_C:
-            mim("Cp", "gp", "gn", POLE_C, "")
+        mos(f"M{stage}p", "n", on, inp, sp, w, l, ng, "gm well above 1/Rs")
+        mos(f"M{stage}n", "n", op, inn, sn, w, l, ng, f"as M{stage}p")
+        tail(f"Mt{stage}p", sp, fingers, f"split tail, {fingers * 10} uA")
+        tail(f"Mt{stage}n", sn, fingers, f"as Mt{stage}p")
+        res(f"Rs{stage}", sp, sn, degeneration, "signal current under half the tail")
+        res(f"R{stage}p", "vdd", op, load, "80 ps with the node")
+        res(f"R{stage}n", "vdd", on, load, f"as R{stage}p")
+        bleed(f"Mk{stage}p", op, bleeds, "bleed keeps the load drop near 0.15 V")
+        bleed(f"Mk{stage}n", on, bleeds, f"as Mk{stage}p")
+        mim(f"Cn{stage}p", inp, op, LIN_CN, "cancels Cgd of the opposite device")
+        mim(f"Cn{stage}n", inn, on, LIN_CN, f"as Cn{stage}p")
 
     # limiting stages
     inputs = ("gp", "gn")
-    for stage, (fingers, width, load, source_cap) in enumerate(LIMITER, 1):
-        last = stage == len(LIMITER)
-        op, on = ("cmlp", "cmln") if last else (f"l{stage}p", f"l{stage}n")
+    for stage, (fingers, (width, ng), load) in enumerate(LIMITER, 1):
+        op, on = f"l{stage}p", f"l{stage}n"
         name = stage + 2
-        if source_cap:
-            sp, sn = f"t{stage}p", f"t{stage}n"
-            mos(f"M{name}p", "n", on, inputs[0], sp, width, 0.13, 1, "")
-            mos(f"M{name}n", "n", op, inputs[1], sn, width, 0.13, 1, "")
-            tail(f"Mt{name}p", sp, (fingers + 1) // 2, "split tail")
-            tail(f"Mt{name}n", sn, (fingers + 1) // 2, "")
-            mim(f"Cs{name}", sp, sn, source_cap, "high-pass against the load pole")
-        else:
-            mos(f"M{name}p", "n", on, inputs[0], f"t{stage}", width, 0.13, 1, "")
-            mos(f"M{name}n", "n", op, inputs[1], f"t{stage}", width, 0.13, 1, "")
-            tail(f"Mt{name}", f"t{stage}", fingers, "")
-        res(f"R{name}p", "vdd", op, load, why="")
-        res(f"R{name}n", "vdd", on, load, why="")
+        mos(f"M{name}p", "n", on, inputs[0], f"t{stage}", width, 0.13, ng, "minimum length, gm per fF")
+        mos(f"M{name}n", "n", op, inputs[1], f"t{stage}", width, 0.13, ng, f"as M{name}p")
+        tail(f"Mt{name}", f"t{stage}", fingers, f"{fingers * 10} uA")
+        res(f"R{name}p", "vdd", op, load, f"{fingers * 10 * load / 2e6:.2g} V a side")
+        res(f"R{name}n", "vdd", on, load, f"as R{name}p")
+        wire(f"cw_{op}", op, "vss", 3)
+        wire(f"cw_{on}", on, "vss", 3)
         inputs = (op, on)
 
-    # differential to CMOS
-    wn, wp = CONV_INV
-    mos("Mrn", "n", "vbn", "vbn", "vss", wn / CONV_RATIO, 0.13, 1, "NMOS gate bias, 50 uA in the inverter")
-    mos("Mrp", "p", "vbp", "vbp", "vdd", wp / CONV_RATIO, 0.13, 1, "PMOS gate bias")
-    mos("Mbn", "p", "vbn", "pb", "vdd", PFINGER, BLEED_L, 1, "10 uA")
-    tail("Mbp", "vbp", 1, "10 uA")
-    for side, source in (("p", inputs[0]), ("n", inputs[1])):
-        x, q, y = f"x{side}", f"q{side}", f"y{side}"
-        mim(f"Cx{side}", source, x, CONV_C, "")
-        mim(f"Cq{side}", source, q, CONV_C, "")
-        res(f"Rx{side}", "vbn", x, CONV_RB, why="")
-        res(f"Rq{side}", "vbp", q, CONV_RB, why="")
-        mos(f"Mxn{side}", "n", y, x, "vss", wn, 0.13, 1, "")
-        mos(f"Mxp{side}", "p", y, q, "vdd", wp, 0.13, 1, "")
-    if CONV_KEEP:
-        kn, kp, kl = CONV_KEEP
-        mos("Mkn1", "n", "yn", "yp", "vss", kn, kl, 1, "weak cross-coupling")
-        mos("Mkp1", "p", "yn", "yp", "vdd", kp, kl, 1, "")
-        mos("Mkn2", "n", "yp", "yn", "vss", kn, kl, 1, "")
-        mos("Mkp2", "p", "yp", "yn", "vdd", kp, kl, 1, "")
+    # differential to CMOS, ya falls as inp-inn rises
+    pair, fingers, (wp, lp) = CONV
+    mos("Mc1", "n", "dm", inputs[1], "tc", pair, 0.13, 1, "switches at the differential crossing")
+    mos("Mc2", "n", "ya", inputs[0], "tc", pair, 0.13, 1, "as Mc1")
+    tail("Mct", "tc", fingers, f"{fingers * 10} uA slews ya both ways")
+    mos("Mcd", "p", "dm", "dm", "vdd", wp, lp, 1, "mirror diode")
+    mos("Mcm", "p", "ya", "dm", "vdd", wp, lp, 1, "as Mcd")
+    res("Rc", "z1", "ya", CONV_RF, "centres ya, small for the mirror offset")
 
-    # output chain, out rises with inp-inn
-    nets = ["yp", "z1", "z2", "out"] if len(CHAIN) == 3 else ["yn", "z1", "out"]
+    # output chain
+    nets = ["ya"] + [f"z{index}" for index in range(1, len(CHAIN))] + ["out"]
     for index, (wn, wp) in enumerate(CHAIN):
-        mos(f"Mon{index + 1}", "n", nets[index + 1], nets[index], "vss", wn, 0.13, 1 if wn < 4 else 2, "")
-        mos(f"Mop{index + 1}", "p", nets[index + 1], nets[index], "vdd", wp, 0.13, 1 if wp < 4 else 2, "")
-    wn, wp = CHAIN[0]
-    other = "yn" if nets[0] == "yp" else "yp"
-    mos("Mdn", "n", "zd", other, "vss", wn, 0.13, 1, f"dummy load for {other}")
-    mos("Mdp", "p", "zd", other, "vdd", wp, 0.13, 1 if wp < 4 else 2, "")
+        fingers = 2 if wn >= 2 else 1
+        final = index == len(CHAIN) - 1
+        mos(f"Mon{index + 1}", "n", nets[index + 1], nets[index], "vss", wn, 0.13, fingers,
+            "50 fF load" if final else "edges at ss_cold")
+        mos(f"Mop{index + 1}", "p", nets[index + 1], nets[index], "vdd", wp, 0.13, fingers, f"as Mon{index + 1}")
 
     for name, (net, femto) in WIRES.items():
         wire(name, net, "vss", femto)

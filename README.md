@@ -42,7 +42,7 @@ loads, read from its run folders. The power figure comes from
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice,
-xschem, Icarus and `signoff` are part of the machine image; Python packages come
+xschem, Icarus, Verilator and `signoff` are part of the machine image; Python packages come
 from `requirements.txt`):
 
 ```
