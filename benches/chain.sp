@@ -18,11 +18,11 @@ vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 * 35 update edges: reset synchronizer, lead-in slot, 32 slots
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
 .save v(xdut.ip) v(xdut.in) v(xdut.ap) v(xdut.an) v(xdut.xinterp.gap) v(xdut.xinterp.gan)
 .save v(xdut.sum_p) v(xdut.sum_n)
-.tran 2p 139.8125n 0 4p
+.tran 2p 139.8125n 0 6p
 
 .control
 set wr_singlescale

@@ -28,8 +28,8 @@ STATE_SAMPLE = 260e-12
 STATE_FIRST = +1
 # a latch that holds its state shows at least this much of it at a sample
 STATE_LEVEL = 0.05
-# a held code is read from the rising edges of the last 1.2 ns of its run
-PHASE_WINDOW = 1.2e-9
+# a held code is read from the rising edges of the last 0.8 ns of its run
+PHASE_WINDOW = 0.8e-9
 # start-up counts once the carrier has held for this long
 START_HOLD = 20e-9
 

@@ -17,9 +17,9 @@ vtrim0 trim0 0 {vdd*bit(trim,0)}
 vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save i(vvdd) v(sign_i) v(sign_q) v(units_b) v(units_a)
-.tran 2p 32.25n 0 4p
+.tran 2p 32.25n 0 6p
 
 * edges 3 to 8 launch five new codes inside the window
 .meas tran supply_current avg i(vvdd) from=12.2n to=32.2n

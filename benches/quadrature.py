@@ -29,7 +29,7 @@ HERE = Path(__file__).resolve().parent
 TRIM_STEP_DEG = 0.5
 CODES = (0, 32, 64, 96)
 PERIOD = 400e-12
-STOP = 3e-9
+STOP = 4.6e-9
 # each phase is the last rising edge of its run
 EDGE_FROM = STOP - 2 * PERIOD
 
@@ -63,7 +63,7 @@ def deck(header, netlist):
         "vtrim0 trim0 0 {vdd*bit(trim,0)}",
         "vtrim1 trim1 0 {vdd*bit(trim,1)}",
         "vtrim2 trim2 0 {vdd*bit(trim,2)}",
-        ".option method=gear reltol=1e-4",
+        ".option method=trap reltol=1e-4",
         ".save v(out) v(vdd) v(xdut.qp) v(xdut.qn)",
         f".tran 2p {STOP} 0 4p",
         ".control",

@@ -1,205 +1,222 @@
-============================
+====================
 ingrot block checks
-============================
+====================
 
 1. Runs
 =======
 
-The tables below are the output of ``make blocks`` (``scripts/block_checks.py``),
-run on 2026-12-20 on the sources of commit 744134a, one ngspice thread a run. They
-cover the design-review findings on the interpolator's harmonics and pair
-proportionality (at codes 0 and 16, that is counts 0 and 32, at four corners and
-at ff_cold with high resistors), the charge time of the unit-tail line at
-ss_cold and the operating points of every current stack at ss_cold.
-The selector carries no current and has no stack. Third harmonics are shares of
-the fundamental of the differential signal. The limiter figure is taken at the
-gates of the buffer's first limiting stage, after the AC coupling, with the
-real buffer as the interpolator's load. A pair ratio is the pair's mean current
-over its count times 15.625 uA, and the per-unit fundamental is the pair
-current's fundamental over its count (an empty pair divides by one unit).
+Every block was checked inside the whole IP, with the code lines held by
+static sources: the block before it drives it and the block after it loads it.
+The runs were made on 2026-12-20 with ``scripts/blocksim.py`` (one ngspice
+thread, gear, reltol 1e-4, 4 ps maximum step) while the blocks were reworked
+side by side. The divider, selector and interpolator netlists of commit
+2b8b8d9 are the ones that were measured, but the divider and interpolator runs
+had the buffer of before its rework as their load, the divider's runs at tt and
+its trim run at ss_cold had an earlier interpolator (drivers without grouped
+pairs), and the buffer runs had the final divider and interpolator. Each figure names its testbench, and its run
+folder is ``build/blocks/DECK-CORNER`` with the tag given. CI does not repeat
+these runs.
 
-2. Results
-==========
+2. Divider and selector
+=======================
 
-Interpolator and buffer at codes 0 and 16 (counts 0 and 32)
------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - sum_third_pct
-     - limiter_third_pct
-     - pair_a_ratio
-     - pair_b_ratio
-     - pair_a_h1_unit_ua
-     - pair_b_h1_unit_ua
-   * - tt_count0
-     - 8.264
-     - 0.4754
-     - 1
-     - 0.02202
-     - 18.58
-     - 0.5717
-   * - tt_count32
-     - 7.862
-     - 1.72
-     - 1.019
-     - 1.018
-     - 21.22
-     - 20.85
-   * - ss_cold_count0
-     - 6.618
-     - 1.326
-     - 0.9014
-     - 0.0004239
-     - 17.34
-     - 0.01139
-   * - ss_cold_count32
-     - 5.716
-     - 2.06
-     - 0.9227
-     - 0.9217
-     - 19.79
-     - 19.54
-   * - ss_hot_count0
-     - 6.527
-     - 1.686
-     - 0.9404
-     - 0.02665
-     - 16.45
-     - 0.6846
-   * - ss_hot_count32
-     - 5.873
-     - 2.722
-     - 0.9601
-     - 0.9592
-     - 19.43
-     - 18.94
-   * - ff_cold_count0
-     - 9.96
-     - 0.6078
-     - 1.064
-     - 0.01166
-     - 20.48
-     - 0.3079
-   * - ff_cold_count32
-     - 9.732
-     - 1.55
-     - 1.083
-     - 1.082
-     - 22.9
-     - 22.65
-   * - ff_cold_rhigh_count0
-     - 9.396
-     - 0.4248
-     - 1.064
-     - 0.05382
-     - 20.45
-     - 1.446
-   * - ff_cold_rhigh_count32
-     - 9.149
-     - 1.873
-     - 1.084
-     - 1.083
-     - 22.94
-     - 22.61
-
-Unit-tail line charge after a supply ramp
------------------------------------------
+The divider has two 0.6 mA CML latches with 800 ohm loads, AC-coupled clock
+pairs and a trim that offsets the two clock gates' bias by a ladder. The
+selector's PMOS crossing switches sit on the latch nodes and break before they
+make. The table below gives the divider in the whole IP
+(``benches/blocks/div2_load.sp``): the single-ended latch swing, the skew of Q
+behind I less 90 degrees at trim codes 3 and 4, the trim step from
+``benches/blocks/div2_trim.sp`` (all eight codes, monotonic at every corner),
+and the divider state through 32 sign flips at a 3.9875 ns update period.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - line_charge_ns
-     - current_charge_ns
-     - total_current
+   * - Corner
+     - Latch swing (V)
+     - Skew, trim 3 / 4 (deg)
+     - Trim step (deg)
+     - State, 653 samples
+     - Weakest sample (mV)
+   * - tt
+     - 0.311
+     - -0.280 / +0.203
+     - 0.488
+     - held
+     - 119
    * - ss_cold
-     - 19.9
-     - 40.15
-     - 0.0001716
+     - 0.280
+     - -0.214 / +0.201
+     - 0.419
+     - held
+     - 71
+   * - ss_hot
+     - 0.261
+     - -0.296 / +0.276
+     - 0.567
+     - held
+     - 73
+   * - ff_cold
+     - 0.360
+     - -0.312 / +0.179
+     - 0.490
+     - held
+     - 158
 
-Operating points of the interpolator stack at ss_cold
------------------------------------------------------
+The swing misses the planned 0.3 V at ss_cold and ss_hot, because the clock
+pairs reach triode at the clock crossing there and the tails give 0.44 and
+0.48 mA (note "divider_slow_swing"). The state samples of this bench were
+taken at the source's rising crossings, where Q is still on its edge; the
+benches now sample 60 ps later. The selector's straight and crossed paths
+differ by at most 0.0014 degree and its break-before-make gap is 41 to 99 ps
+(``benches/blocks/sel_tb.sp``, four corners).
+
+3. Pair drivers and pair law
+============================
+
+Each path has one CML driver (8 um input pair, about 1 kohm loads, 0.7 mA at
+tt) inside the interpolator, and each group of eight units has its own A and B
+pair, so that every conducting pair runs at one current density. The table
+gives the pair-gate swing and 10-90 % edges and the law error of the summing
+node against the arctangent law, about its mean
+(``benches/blocks/interp_chk.sp``, counts 0 to 64 at tt and 11 counts at the
+other corners, on the divider, selector and buffer netlists of 21:36).
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - source_a_op
-     - source_b_op
-     - tail0_op
-     - tail63_op
-     - tail0_min
-     - tail63_min
-   * - ss_cold_count0
-     - 0.2936
-     - 0.6905
-     - 0.2547
-     - 0.2547
-     - 0.2318
-     - 0.2318
-   * - ss_cold_count32
-     - 0.3548
-     - 0.3548
-     - 0.2958
-     - 0.2958
-     - 0.2731
-     - 0.274
-
-Operating points of the divider stack at ss_cold
-------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - vds_clock_m
-     - vds_tail_m
-     - vds_clock_s
-     - vds_tail_s
-     - tail_overdrive
-     - tail_vdsat
+   * - Corner
+     - Driver current (mA)
+     - Gate swing (V)
+     - Edges (ps)
+     - Law error (LSB)
+     - Third harmonic at the limiter input (%)
+   * - tt
+     - 0.70
+     - 0.476 to 0.496
+     - 126 to 135
+     - -0.28 to +0.28
+     - 0.07 to 0.23
    * - ss_cold
-     - 0.07555
-     - 0.1717
-     - 0.07362
-     - 0.1692
-     - 0.1514
-     - 0.1557
+     - 0.56
+     - 0.404 to 0.422
+     - 127 to 140
+     - -0.27 to +0.25
+     - 0.12 to 0.32
+   * - ss_hot
+     - 0.60
+     - 0.360 to 0.377
+     - 129 to 132
+     - -0.36 to +0.32
+     - 0.15 to 0.38
+   * - ff_cold
+     - 0.80
+     - 0.569 to 0.592
+     - 123 to 135
+     - -0.19 to +0.25
+     - 0.47 to 0.65
 
-Operating points of the buffer stacks at ss_cold
-------------------------------------------------
+The swing target (0.35 V) and the law target (0.8 LSB) are met at every
+corner. The edge target of 50 ps is missed by a factor of about 2.6, because
+the latch nodes arrive with ramps of about 130 ps and a single CML stage at
+this current has a gain of only 1.3 to 1.5 (note "driver_edges"). From 8 to
+56 units the per-unit fundamental falls 5 % on B and 6 % on A and the pair
+phase moves 1.1 and 2.6 degrees at tt, against 15 to 20 % for one shared pair.
+The summing-node pole is 78 ps at tt, 89 and 90 ps at ss_cold and ss_hot and
+67 ps at ff_cold (``benches/blocks/interp_pole.sp``). The third harmonic at the
+limiter input with the present buffer is at most 0.57 % (section 4).
+
+The interpolator draws 2.34 mA at tt: 1.40 mA in the two drivers, 0.91 mA in
+the 64 units and 27 uA in the driver reference. The 1.34 mA above the
+specification's 1.0 mA budget is the drivers, which are needed because the
+divider's 0.6 mA latches cannot switch the pairs fully on their own (the first
+chain gave 0.15 V at the pair gates).
+
+4. Buffer
+=========
+
+The buffer has two linear stages (the second and third poles, 88 and 86 ps at
+tt), four limiting stages at 160 and 200 uA, a DC-coupled mirror-loaded stage
+that turns the differential signal into a CMOS level at its own crossing, and
+three inverters for 50 fF. The table gives its figures in the whole IP
+(``benches/blocks/buf_code.sp`` and ``buf_step.sp``, tag ``_r3``).
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - stage1_tail_vds
-     - stage2_tail_vds
-     - limiter1_tail_vds
-     - limiter4_tail_vds
-     - cml_tail_vds
-     - tail_vdsat
+   * - Corner
+     - Duty, codes 0 / 16 / 32 (%)
+     - Swing (% of vdd)
+     - AM-PM (ps)
+     - Step 16 to 48, error at 3.3 ns (LSB)
+     - Every edge within 1 LSB after (ns)
+   * - tt
+     - 47.1 / 47.1 / 47.1
+     - 106
+     - 2.41
+     - 0.078
+     - 2.19
    * - ss_cold
-     - 0.3168
-     - 0.2884
-     - 0.221
-     - 0.2305
-     - 0.216
-     - 0.134
+     - 52.9 / 52.9 / 52.9
+     - 110
+     - 2.33
+     - 0.257
+     - 2.72
+   * - ss_hot
+     - 51.3 / 51.9 / 51.3
+     - 107
+     - 1.94
+     - 0.070
+     - 2.49
+   * - ff_cold
+     - 46.0 / 46.3 / 46.0
+     - 106
+     - 1.94
+     - 0.062
+     - 1.69
 
-3. Findings
-===========
+The duty cycle stays within 50 +- 5 % at every corner. AM-PM misses its 0.9 ps
+target at every corner (note "buffer_limiter_ampm"), and the step misses 0.1 LSB
+at 3.3 ns at ss_cold, where the rising edges lag the falling ones for a few
+periods (note "buffer_step_duty"). The buffer draws 1.52 mA at tt
+(``buf_supply.sp``), 0.72 mA above the 0.8 mA budget, because at ss_cold a
+resistively loaded pair of this PDK gives at most 1.7 to 1.9 of gain at
+2.5 GHz, so four limiting stages and a 200 uA CMOS stage are needed for a full
+carrier there (note "buffer_slow_corner").
 
-The third harmonic at the first limiting stage stays under 2 % at tt, ff_cold
-and ff_cold with high resistors, and exceeds it at count 32 at ss_cold
-(2.06 %) and ss_hot (2.72 %), where the summing-node and buffer poles are fast
-against their nominal 80 ps less than the harmonic needs. That is a miss of the
-plan's budget and is listed with the chain rows. The per-unit fundamental of a pair rises by 10 to 14 % from 64
-to 32 units at every corner, so the pairs are not fully switched at 1 mA. That
-bends the phase law (``doc/failures/interp_law.rst``). Every tail keeps at
-least 60 mV above its saturation voltage at ss_cold, except the divider's,
-whose overdrive of 0.151 V sits just under its Vdsat of 0.156 V at the clock
-peak.
+5. Bias and headroom
+====================
+
+After a supply ramp from 0 V in 10 ns, the unit-tail line is within 1 % of its
+final voltage 25.8 ns after vdd passes 90 % at ss_cold and 33.2 ns at tt
+(``benches/blocks/bias_tb.sp``). The operating points at ss_cold leave every
+stack in saturation at rest except the following, each within 20 mV of its
+knee or below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vds (V)
+     - Vdsat (V)
+     - Testbench
+   * - divider tail
+     - 0.139
+     - 0.123
+     - ``div2_load.sp``
+   * - divider clock pair, at the clock crossing
+     - 0.126
+     - 0.138
+     - ``div2_load.sp``
+   * - unit tail, lowest over the period
+     - 0.124
+     - 0.145
+     - ``interp_tb.sp``
+   * - driver tail, lowest over the period
+     - 0.136
+     - 0.132
+     - ``interp_tb.sp``
+   * - buffer limiter tails 2 to 4 and CMOS-stage tail
+     - 0.137 to 0.148
+     - 0.131
+     - ``buf_stack_op.sp``

@@ -5,7 +5,7 @@
 """Runs the whole IP at one corner with candidate integration settings and
 compares each with a gear run at a 2 ps maximum step: a held code (as the dnl
 and quadrature benches run it) and the first slots of chain segment 0 with the
-logic in the loop. Also compares a 3 ns held-code run with an 8 ns one.
+logic in the loop. Also compares a held-code run of the dnl bench's length with an 8 ns one.
 Prints each run's wall time, rate and largest phase difference in LSB."""
 
 import argparse
@@ -29,6 +29,7 @@ import timing  # noqa: E402
 CELLS = ["ingrot_bias", "ingrot_div2", "ingrot_sel", "ingrot_interp", "ingrot_buf"]
 CANDIDATES = [("gear", "4p"), ("trap", "4p"), ("trap", "6p")]
 HELD_CODE = 16
+HELD_STOP = "4.6n"
 CHAIN_SLOTS = 6
 
 
@@ -122,10 +123,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     vdd = blocksim.corners()[args.corner]["vdd"]
-    runs = {"held_gear_2p_8n": held_deck("gear", "2p", "8n"), "held_gear_2p": held_deck("gear", "2p", "3n"),
+    runs = {"held_gear_2p_8n": held_deck("gear", "2p", "8n"), "held_gear_2p": held_deck("gear", "2p", HELD_STOP),
             "chain_gear_2p": chain_deck("gear", "2p")}
     for method, step in CANDIDATES:
-        runs[f"held_{method}_{step}"] = held_deck(method, step, "3n")
+        runs[f"held_{method}_{step}"] = held_deck(method, step, HELD_STOP)
         runs[f"held_{method}_{step}_8n"] = held_deck(method, step, "8n")
         runs[f"chain_{method}_{step}"] = chain_deck(method, step)
     with ThreadPoolExecutor(max_workers=3) as pool:
@@ -135,7 +136,7 @@ def main():
     reference_chain = chain_phases(done["chain_gear_2p"][0], vdd)
     for name, (folder, wall) in done.items():
         if name.startswith("held"):
-            simulated = 8.0 if name.endswith("8n") else 3.0
+            simulated = 8.0 if name.endswith("8n") else float(HELD_STOP[:-1])
             against = held_phase(done["held_gear_2p_8n"][0], vdd) if name.endswith("8n") else reference
             diff = abs(phase.wrap(held_phase(folder, vdd) - against)) / phase.LSB_DEG
         else:
@@ -145,7 +146,7 @@ def main():
     for method, step in CANDIDATES:
         three = held_phase(done[f"held_{method}_{step}"][0], vdd)
         eight = held_phase(done[f"held_{method}_{step}_8n"][0], vdd)
-        print(f"3 ns against 8 ns, {method} {step}: {abs(phase.wrap(three - eight)) / phase.LSB_DEG:.4f} LSB")
+        print(f"{HELD_STOP}s against 8 ns, {method} {step}: {abs(phase.wrap(three - eight)) / phase.LSB_DEG:.4f} LSB")
 
 
 if __name__ == "__main__":
