@@ -1,6 +1,6 @@
 ingrot dnl: phase of codes 0 to 32, each a short transient of its own
 * ---------------------------------------------------------------------------
-* dnl.sp : phase DNL over one quadrant, code held by static sources
+* dnl.sp : held-code transients of the dnl bench
 * ---------------------------------------------------------------------------
 
 .param code=0

@@ -197,7 +197,7 @@ def startup(folder, vdd, code, hold=START_HOLD):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "dnl", "settling", "power"])
+    parser.add_argument("bench", choices=["chain", "settling", "power"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--segment", type=float, default=os.environ.get("SIGNOFF_SEGMENT"))
@@ -213,7 +213,7 @@ def main():
                 parser.error(f"segment {args.segment} is not a whole number")
             chain(folder, args.vdd, int(args.segment))
         else:
-            {"dnl": dnl, "settling": settling, "power": power}[args.bench](folder, args.vdd)
+            {"settling": settling, "power": power}[args.bench](folder, args.vdd)
     except MeasurementError as error:
         sys.exit(f"{args.bench}: {error}")
 

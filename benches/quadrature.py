@@ -39,7 +39,7 @@ def deck(header, netlist):
     for trim in ("3", "4", "chosen"):
         for index, code in enumerate(CODES):
             name = f"edge_{trim}_{index}"
-            runs += [f"alterparam trim = {'$&chosen' if trim == 'chosen' else trim}",
+            runs += [f"alterparam trim = {'$chosen_trim' if trim == 'chosen' else trim}",
                      f"alterparam code = {code}",
                      "reset",
                      "run",
@@ -80,7 +80,7 @@ def choice():
     """Control lines that pick the trim code from the runs at codes 3 and 4.
 
     Each run is a plot of its own, so every edge was copied to a shell
-    variable while its plot was current.
+    variable while its plot was current, and the choice is kept in one too.
     """
     lines = []
     for trim in ("3", "4"):
@@ -93,7 +93,8 @@ def choice():
               f"let chosen = floor(3.5 - skew/{TRIM_STEP_DEG} + 0.5)",
               "if chosen lt 0", "  let chosen = 0", "end",
               "if chosen gt 7", "  let chosen = 7", "end",
-              'echo "chosen_trim = $&chosen"']
+              'set chosen_trim = "$&chosen"',
+              'echo "chosen_trim = $chosen_trim"']
     return lines
 
 

@@ -95,13 +95,13 @@ HOLD         = (12.0, 0.13, 6)
 CLOCK        = (32.0, 0.13, 16)
 TAIL         = (228.0, 1.0, 114)       # 14.25 x MB1, 0.57 mA
 REFERENCE    = (16.0, 1.0, 8)          # local diode at 40 uA
-SINK         = (8.0, 1.0, 4)
+SINK         = (36.0, 1.0, 18)
 INVERTER_P   = (0.6, 0.13, 1)
 INVERTER_N   = (0.3, 0.13, 1)
-SELECT       = (0.5, 0.13, 1)
+SELECT       = (2.0, 0.13, 1)
 COUPLE       = 16.0                    # cap_cmim side
-BIAS         = (0.5, 19.0)             # about 10 kohm
-SHIFT        = (0.5, 20.8)             # about 11 kohm
+BIAS         = (0.5, 4.75)             # about 2.5 kohm
+SHIFT        = (0.5, 5.2)              # about 2.75 kohm
 STEP         = (35.0, 1.0, 5)          # about 0.55 kohm in triode
 STEP_TRIM    = (1.0, 0.34)             # about 160 ohm
 LADDER_SINK  = (1.0, 1.0, 1)
@@ -152,16 +152,16 @@ def build():
     sheet.text("---- clock coupling and bias ----", 0, -100, 0.3)
     sheet.cmim("CK1", "clk_p", "ckp", COUPLE, "0.4 pF, about 4x the two clock gates", 0, 0)
     sheet.cmim("CK2", "clk_n", "ckn", COUPLE, "0.4 pF, about 4x the two clock gates", 300, 0)
-    sheet.rppd("RK1", "bias_p", "ckp", BIAS, "10 kohm, 40 MHz corner with CK1", 600, 0)
-    sheet.rppd("RK2", "bias_n", "ckn", BIAS, "10 kohm, 40 MHz corner with CK2", 900, 0)
-    sheet.text("The clock gates sit about 0.25 V below vdd (22.5 uA in RS),\n"
+    sheet.rppd("RK1", "bias_p", "ckp", BIAS, "2.5 kohm, recharges CK1 within a supply ramp", 600, 0)
+    sheet.rppd("RK2", "bias_n", "ckn", BIAS, "2.5 kohm, recharges CK2 within a supply ramp", 900, 0)
+    sheet.text("The clock gates sit about 0.25 V below vdd (92.5 uA in RS),\n"
                "which splits the ss_cold headroom below the data pair evenly between\n"
                "the clock pair and the tail. A smaller shift puts the clock pair in\n"
                "triode at the crossing, a larger one starves the tail.", 0, 100, 0.22)
-    sheet.rppd("RS", "vdd", "tap7", SHIFT, "11 kohm, 0.25 V shift", 1200, 0)
+    sheet.rppd("RS", "vdd", "tap7", SHIFT, "2.75 kohm, 0.25 V shift, low to charge the ladder within a supply ramp", 1200, 0)
     sheet.cmim("CS", "vdd", "tap7", SHIFT_HOLD, "0.2 pF, holds the shift on vdd", 1500, 0)
     sheet.mos("MB1", "nmos", "ib", "ib", "vss", "vss", REFERENCE, "local diode, 40 uA", 1800, 0)
-    sheet.mos("MB2", "nmos", "tap7", "ib", "vss", "vss", SINK, "half of MB1, 20 uA", 2100, 0)
+    sheet.mos("MB2", "nmos", "tap7", "ib", "vss", "vss", SINK, "2.25 x MB1, 90 uA", 2100, 0)
     sheet.mos("MB3", "nmos", "tap0", "ib", "vss", "vss", LADDER_SINK, "MB1 / 16, 2.5 uA in the ladder", 2400, 0)
 
     # quadrature trim
@@ -193,6 +193,9 @@ def build():
                   "trim inverter", x + 300, 840)
 
     # select trees, bias_p on tap t and bias_n on tap 7 - t
+    # Each select switch is a transmission gate. A PMOS alone cannot lift the
+    # clock bias from 0 V after a supply ramp, because the taps then sit near
+    # its threshold with its well at vdd, and the divider would not start.
     for side, (zero, one) in (("p", ("", "_n")), ("n", ("_n", ""))):
         y = 1000 if side == "p" else 1400
         sources = [f"tap{index}" for index in range(8)]
@@ -200,10 +203,14 @@ def build():
             count = len(sources) // 2
             outputs = [f"bias_{side}" if count == 1 else f"select_{side}{bit}{index}" for index in range(count)]
             for index, node in enumerate(outputs):
-                for branch, (source, gate) in enumerate(((sources[2 * index], f"bit{bit}{zero}"),
-                                                         (sources[2 * index + 1], f"bit{bit}{one}"))):
+                for branch, (source, gate, other) in enumerate(
+                        ((sources[2 * index], f"bit{bit}{zero}", f"bit{bit}{one}"),
+                         (sources[2 * index + 1], f"bit{bit}{one}", f"bit{bit}{zero}"))):
                     sheet.mos(f"MS{side.upper()}{bit}{index}{branch}", "pmos", node, gate, source, "vdd", SELECT,
                               "tap select", 300 * (4 * bit + 2 * index + branch), y + 140 * bit)
+                    sheet.mos(f"MZ{side.upper()}{bit}{index}{branch}", "nmos", node, other, source, "vss", SELECT,
+                              "tap select, passes the taps while they rise", 300 * (4 * bit + 2 * index + branch),
+                              y + 70 + 140 * bit)
             sources = outputs
     return sheet
 
