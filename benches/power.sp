@@ -28,6 +28,8 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 run
 wrdata power.txt v(sign_i) v(sign_q) v(units_b) v(units_a)
 quit

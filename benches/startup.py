@@ -52,6 +52,7 @@ def deck(header, netlist, ramp):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set xtrtol=7",
         "run",
         f"wrdata {name}.txt {saves}",
         "quit",

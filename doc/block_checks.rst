@@ -63,6 +63,13 @@ and the divider state through 32 sign flips at a 3.9875 ns update period.
      - held
      - 158
 
+The divider's clock bias was changed after these runs, so that the divider
+starts after a supply ramp (transmission-gate tap selects, 2.5 kohm RK and
+2.75 kohm RS, note "divider_bias_startup"). ``div2_trim.sp`` was rerun at tt
+only (tag ``_bias``, commit 4398755): the step is 0.516 to 0.542 degree and
+monotonic, codes 3 and 4 sit at -0.427 and +0.105 degree, and the untrimmed
+skew moved from -0.040 to -0.161 degree. The other corners were not rerun.
+
 The swing misses the planned 0.3 V at ss_cold and ss_hot, because the clock
 pairs reach triode at the clock crossing there and the tails give 0.44 and
 0.48 mA (note "divider_slow_swing"). The state samples of this bench were

@@ -97,8 +97,11 @@ section 3.
      - serious
      - The chain bench runs upd_clk at 3.9875 ns, so 32 updates sweep one
        carrier period. The divider state is checked at every clock edge of
-       every run. The selector's switch drive breaks before it makes.
-     - chain bench; divider state check
+       every run and must show at least 50 mV. The selector's crossing
+       switches sit on the latch nodes and break before they make.
+     - chain bench; divider state check (``tests/test_divider_state.py``);
+       divider block bench ``div2_load.sp``, 32 flips held at four corners;
+       ``sel_tb.sp``, gap of 41 to 99 ps
    * - C2
      - Direct coupling into the limiter passes pair offsets whole, about
        0.7 to 1.0 degree of quadrature error per pair.
@@ -110,15 +113,19 @@ section 3.
      - The listed settling steps end with no current on the flipped pair, so
        the selector's settling never reaches the phase.
      - moderate
-     - Steps 16 to 48 and 48 to 80 added; the worst step is reported.
-     - settling bench
+     - Steps 16 to 48 and 48 to 80 added; the worst of the six steps is
+       reported and the lead-in steps are not judged.
+     - settling bench (2.45 ns at tt, ``signoff sim`` on 2026-12-20, commit
+       76b0cf6); ``tests/test_post.py``
    * - C4
      - The settling row used a free bridge delay that the routed logic need
        not meet.
      - moderate
      - One clock-to-output limit (``tco``, 0.7 ns, clock tree included) is
-       the bridge delay of every bench. The flow is to be constrained to it.
-     - every transistor bench; the flow, when built
+       the bridge delay of every bench with the logic in the loop. The flow
+       is to be constrained to it at its slow corner.
+     - every transistor bench with the logic; the flow is not built yet and
+       is listed in ``signoff/pending``
 
 3. Review of the first chain and the revised plan
 =================================================

@@ -1,55 +1,75 @@
-=====================
+=======================
 ingrot simulation rate
-=====================
+=======================
 
-1. Rate of the whole chain
-==========================
+1. Integration settings
+=======================
 
-The whole chain (about 620 devices: 460 in the interpolator, 66 in the
-divider, 32 in the selector, the buffer and the bias) was simulated at tt on
-one ngspice thread, with the logic in d_cosim. The rate depends mostly on the
-largest time step, because the phase measurement needs the carrier edges on a
-fine grid. The runs below were made on this machine on 2026-12-20 while other
-simulations shared its cores, so they are upper bounds.
+The whole IP (408 MOS devices at commit 4398755, of which 239 are in the
+interpolator with its drivers and 92 in the divider, 28 of them added to the
+divider's trim select after the runs below) was run at tt with candidate integration settings, and each was
+compared with a gear run at a 2 ps maximum step (``scripts/accuracy.py``,
+run on 2026-12-20 at 22:52 on the sources of commit 2b8b8d9, three ngspice
+processes side by side while two more simulations shared the machine). A held
+run is code 16 from its own operating point with static register outputs, as
+the dnl and quadrature benches run it. A chain run is the first six slots of
+chain segment 0 (36.1 ns) with the logic in the loop. The difference is the
+largest change of a measured phase.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - Wall time
-     - Rate
-   * - chain segment 0, ``signoff sim`` (reltol 1e-4, step at most 10 ps)
-     - 139.8 ns
-     - 17.7 min
-     - 7.6 s/ns
-   * - first 12 ns of a chain segment (reltol 1e-4, step at most 4 ps)
-     - 12 ns
-     - 69 s, of which about 5 s loading
-     - 5.3 s/ns
-   * - the same (reltol 1e-3, step at most 4 ps)
-     - 12 ns
-     - 62 s
-     - 4.8 s/ns
-   * - the same (reltol 1e-3, step at most 10 ps)
-     - 12 ns
-     - 42 s
-     - 3.1 s/ns
+     - Wall time (s)
+     - Rate (s/ns, loading included)
+     - Difference from gear, 2 ps (LSB)
+   * - held, gear, 4 ps
+     - 15.3
+     - 5.10
+     - 0.209
+   * - held, trap, 4 ps
+     - 16.4
+     - 5.48
+     - 0.004
+   * - held, trap, 6 ps
+     - 12.6
+     - 4.19
+     - 0.092
+   * - chain, gear, 4 ps
+     - 250.1
+     - 6.92
+     - 0.153
+   * - chain, trap, 4 ps
+     - 201.5
+     - 5.58
+     - 0.019
+   * - chain, trap, 6 ps
+     - 168.7
+     - 4.67
+     - 0.052
 
-Against the run at reltol 1e-4 with a 4 ps step, the zero crossings of the
-summing node moved by at most 0.07 ps at reltol 1e-3 with a 4 ps step, 0.45 ps
-at reltol 1e-4 with a 10 ps step and 1.96 ps at reltol 1e-3 with a 10 ps step.
-The benches therefore run at reltol 1e-4 with a 4 ps step, which costs about
-5 s per simulated nanosecond.
+Gear at 4 ps misses both bounds (0.05 LSB for held codes and 0.15 LSB for the
+chain), so the benches run trap: at a 4 ps step for dnl and quadrature, which
+need 0.05 LSB, and at a 6 ps step for chain, settling, power and startup,
+which need 0.15 LSB. Every bench runs at reltol 1e-4.
 
-2. Benches and CI
+2. Length of a held-code run
+============================
+
+A held code's phase is the mean of its rising edges in the last 0.8 ns of its
+run. At tt, code 16 and trap at 4 ps, a 3 ns run read 0.253 LSB from an 8 ns
+run and a 4.6 ns run 0.027 LSB (held runs of ``scripts/accuracy.py``'s deck,
+2026-12-20 at 23:14, commit 2b8b8d9). The output settles from its operating
+point with a time constant of about 0.6 ns, set by the self-biased CMOS stage
+of the buffer while the last limiting stage is settled after 2 ns. The dnl and
+quadrature benches therefore run 4.6 ns a code. The dnl bench runs its 33 codes
+in three ngspice processes side by side, because one process took 13 minutes
+at tt on a shared machine, close to the 15-minute limit of a run.
+
+3. Benches and CI
 =================
 
-One run of ``.ci/run`` on a clean clone of commit 1d9d833, with an empty HOME,
-started at 14:17 on 2026-12-20 on this machine's 8 cores while two other
-simulations shared them. Its 16 chain runs of about 140 ns took 20 to
-30 minutes each, the four dnl runs (33 restarts of 8.5 ns) more than
-45 minutes each, and the 16 quadrature samples about 6 minutes each. It had
-not finished after 100 minutes, when the session had to stop, so CI's wall
-time is above 100 minutes on a shared machine. CI's aim of 30 minutes is not
-reached; the corner work has to shorten the dnl restarts or split them.
+Every deck's control block ends with ``quit``, because ngspice in batch mode
+otherwise runs the analysis again after the control block (failure note
+"batch_rerun"); the rates measured on the first chain through ``signoff sim``
+were twice the real ones for that reason.

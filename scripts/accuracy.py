@@ -67,7 +67,7 @@ def chain_stop():
     return timing.edge(timing.FIRST_SAMPLE + 2 + CHAIN_SLOTS - 1, timing.CHAIN_PERIOD) + 0.05e-9
 
 
-def chain_deck(method, step):
+def chain_deck(method, step, trtol=7):
     return f"""accuracy of the first chain slots
 {cells()}
 .param segment=0 trim=4
@@ -85,6 +85,7 @@ vtrim2 trim2 0 {{vdd*bit(trim,2)}}
 .control
 set wr_singlescale
 set wr_vecnames
+{"" if trtol is None else f"set xtrtol={trtol}"}
 run
 wrdata chain.txt v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
 quit
@@ -124,7 +125,7 @@ def main():
     args = parser.parse_args()
     vdd = blocksim.corners()[args.corner]["vdd"]
     runs = {"held_gear_2p_8n": held_deck("gear", "2p", "8n"), "held_gear_2p": held_deck("gear", "2p", HELD_STOP),
-            "chain_gear_2p": chain_deck("gear", "2p")}
+            "chain_gear_2p": chain_deck("gear", "2p", trtol=None)}
     for method, step in CANDIDATES:
         runs[f"held_{method}_{step}"] = held_deck(method, step, HELD_STOP)
         runs[f"held_{method}_{step}_8n"] = held_deck(method, step, "8n")
