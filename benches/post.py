@@ -30,6 +30,9 @@ STATE_FIRST = +1
 STATE_LEVEL = 0.05
 # a held code is read from the rising edges of the last 0.8 ns of its run
 PHASE_WINDOW = 0.8e-9
+# A slot's last rising edge may fall a little more than one carrier period
+# before its end when the next edge lands on the end itself.
+EDGE_MARGIN = 10e-12
 # start-up counts once the carrier has held for this long
 START_HOLD = 20e-9
 
@@ -75,6 +78,14 @@ def logic_acted(wave, vdd, checks):
     return len(checks)
 
 
+def slot_last_edge(edges, stop):
+    """The last rising edge at or before stop, which must lie in the last carrier period."""
+    last = phase.last_edge(edges, stop)
+    if last < stop - phase.CARRIER_PERIOD - EDGE_MARGIN:
+        raise MeasurementError("no rising edge in the last carrier period")
+    return last
+
+
 def rising(wave, vdd, **window):
     return phase.crossings(wave["time"], wave[OUT], vdd / 2, True, **window)
 
@@ -102,9 +113,10 @@ def chain(folder, vdd, segment):
     edges = rising(wave, vdd)
     phases, codes, swings = [], [], []
     for slot, stop in enumerate(slot_end):
-        last = phase.last_edge(edges, stop)
-        if last < stop - phase.CARRIER_PERIOD:
-            raise MeasurementError(f"slot {slot}: no rising edge in the last carrier period")
+        try:
+            last = slot_last_edge(edges, stop)
+        except MeasurementError as error:
+            raise MeasurementError(f"slot {slot}: {error}") from None
         phases.append(phase.edge_phase(last))
         codes.append(timing.chain_code(32 * segment + slot))
         swings.append(swing_pct(wave, vdd, stop - 1e-9, stop))

@@ -53,6 +53,27 @@ chain), so the benches run trap: at a 4 ps step for dnl and quadrature, which
 need 0.05 LSB, and at a 6 ps step for chain, settling, power and startup,
 which need 0.15 LSB. Every bench runs at reltol 1e-4.
 
+The chain runs above had trtol at 1, because ngspice lowers it for a circuit
+with XSPICE devices (failure note "xspice_trtol"). The benches with the logic
+now keep it at 7, like the held-code benches. Rerun with the divider of commit
+4398755 at tt (2026-12-20 at 00:09), against a gear run at 2 ps with trtol 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, trtol 7
+     - Wall time (s)
+     - Rate (s/ns, loading included)
+     - Difference from gear, 2 ps (LSB)
+   * - chain, trap, 4 ps
+     - 179.0
+     - 4.95
+     - 0.006
+   * - chain, trap, 6 ps
+     - 135.0
+     - 3.73
+     - 0.096
+
 2. Length of a held-code run
 ============================
 

@@ -39,7 +39,7 @@ CHECKS = [
      [("ss_cold", "", [])]),
     ("Operating points of the buffer stacks at ss_cold",
      "benches/blocks/buf_stack_op.sp",
-     ["stage1_tail_vds", "stage2_tail_vds", "limiter1_tail_vds", "limiter4_tail_vds", "cml_tail_vds", "tail_vdsat"],
+     ["stage1_tail_vds", "stage2_tail_vds", "limiter1_tail_vds", "limiter4_tail_vds", "converter_tail_vds", "tail_vdsat"],
      [("ss_cold", "", [])]),
 ]
 

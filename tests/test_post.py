@@ -87,6 +87,26 @@ def test_chain_sees_one_late_code(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["phase_error_lsb"] == pytest.approx(1.28 * 31 / 32, abs=0.03)
 
 
+def test_slot_edge_just_over_a_period_before_the_end():
+    # the next edge lands 0.3 ps after the slot's end, so the last one lies
+    # 400.3 ps before it, as in a chain run at ss_cold
+    stop = 16.15e-9
+    assert post.slot_last_edge([stop - 800.3e-12, stop - 400.3e-12, stop + 0.3e-12], stop) == stop - 400.3e-12
+    with pytest.raises(MeasurementError, match="last carrier period"):
+        post.slot_last_edge([stop - 900e-12, stop + 0.3e-12], stop)
+
+
+def test_chain_with_a_missing_pulse_fails(tmp_path):
+    chain_files(tmp_path, segment=0)
+    wave = phase.read_wrdata(tmp_path / "chain.txt", [post.OUT, post.Q_P, post.Q_N, *post.LINES])
+    slot_end = timing.edge(timing.FIRST_SAMPLE + 2 + 5, timing.CHAIN_PERIOD)
+    gap = (wave["time"] > slot_end - 600e-12) & (wave["time"] < slot_end + 100e-12)
+    wave[post.OUT][gap] = 0.0
+    write(tmp_path / "chain.txt", wave["time"], {name: wave[name] for name in wave if name != "time"})
+    with pytest.raises(MeasurementError, match="slot 5"):
+        post.chain(tmp_path, VDD, 0)
+
+
 def test_chain_with_stale_lines_fails(tmp_path):
     chain_files(tmp_path, segment=0, stale_slot=7)
     with pytest.raises(MeasurementError, match="has not acted"):
