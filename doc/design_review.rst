@@ -106,9 +106,14 @@ section 3.
      - Direct coupling into the limiter passes pair offsets whole, about
        0.7 to 1.0 degree of quadrature error per pair.
      - serious
-     - The filtered sum is AC-coupled into the first limiting stage with
-       kit MIM capacitors, time constant near 0.5 ns.
-     - buffer block bench (3 mV offset run); quadrature bench
+     - Not done yet. The buffer is DC-coupled from the summing node to its
+       CMOS stage, so nothing removes the offsets. The case holds and is
+       worse than estimated: under mismatch the quadrature error reaches 7 to
+       45 degrees and some samples lose the carrier. Offset removal ahead of
+       the first limiting stage (AC coupling or an offset loop) comes with
+       the mismatch work.
+     - quadrature bench, 16 samples (CI run of commit dbbf653); listed in
+       ``signoff/pending``
    * - C3
      - The listed settling steps end with no current on the flipped pair, so
        the selector's settling never reaches the phase.

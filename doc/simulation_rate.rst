@@ -84,7 +84,7 @@ run and a 4.6 ns run 0.027 LSB (held runs of ``scripts/accuracy.py``'s deck,
 point with a time constant of about 0.6 ns, set by the self-biased CMOS stage
 of the buffer while the last limiting stage is settled after 2 ns. The dnl and
 quadrature benches therefore run 4.6 ns a code. The dnl bench runs its 33 codes
-in three ngspice processes side by side, because one process took 13 minutes
+in two ngspice processes side by side, because one process took 13 minutes
 at tt on a shared machine, close to the 15-minute limit of a run.
 
 3. Benches and CI
@@ -94,3 +94,57 @@ Every deck's control block ends with ``quit``, because ngspice in batch mode
 otherwise runs the analysis again after the control block (failure note
 "batch_rerun"); the rates measured on the first chain through ``signoff sim``
 were twice the real ones for that reason.
+
+The table below gives each bench's runs, core-minutes and longest run in the
+whole ``.ci/run`` of commit dbbf653 on a clean clone with an empty HOME
+(2026-12-20, started at 00:28, this machine's 8 cores), read from its run
+folders by ``scripts/core_minutes.py``. A core-minute here is a minute of one
+ngspice process's wall time. The dnl bench then ran three processes a run, so
+up to sixteen processes shared the eight cores while it ran, and the figures
+of the runs that overlapped it are stretched by up to a factor of two. The
+faults row was read before its runs had finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Longest run (min)
+   * - chain
+     - 16
+     - 172.3
+     - 15.0 (ff_cold segment 3, stopped at its limit)
+   * - dnl
+     - 4
+     - 132.9
+     - 11.7
+   * - quadrature
+     - 16
+     - 118.8
+     - 9.6
+   * - settling
+     - 4
+     - 29.6
+     - 8.2
+   * - startup
+     - 4
+     - 26.9
+     - 7.1
+   * - power
+     - 1
+     - 3.0
+     - 3.0
+   * - Total without the faults
+     - 49
+     - 483.5
+     -
+
+The spec check took 3191 s, which is 425 core-minutes of the machine. Both
+figures are over the cap of 360 core-minutes, and one chain run reached the
+15-minute limit, so the run table is not met yet and is listed in
+``signoff/pending``. The chain runs took 9.0 to 9.6 minutes with eight of
+them side by side and nothing else, and the ff_cold runs 14.3 to 15.0 minutes
+while the dnl runs overlapped them. The dnl bench now runs two processes a
+run. The largest remaining costs are the 33 held codes of 4.6 ns in dnl and
+the twelve in each quadrature sample.

@@ -21,23 +21,25 @@ the filtered sum into a rail-to-rail edge.
 
 ## Results
 
-The whole chain runs on transistors with the logic in the loop, but it does
-not meet its rows yet. The table below gives what the run of `.ci/run` on a clean clone of
-commit 1d9d833 (2026-12-20) measured, on the schematics with estimated wire
-loads, read from its run folders. The power figure comes from
-`signoff sim signoff/ingrot.toml power --corner tt` on the same sources. Every unmet row is listed with its reason in
-`signoff/pending`, and the design failures behind them are described in
-`doc/failures/`.
+The whole chain runs on transistors with the logic in the loop and holds its
+phase at every locked corner. The table below gives what the run of `.ci/run`
+on a clean clone of commit dbbf653 (2026-12-20, started at 00:28) measured,
+on the schematics with estimated wire loads, read from its run folders.
+Every unmet row is listed with its reason in `signoff/pending`, and the
+design failures met on the way are described in `doc/failures/`.
 
-| Row | Limit | Figure | Status |
+| Row | Limit | Figure (schematic, run of dbbf653) | Status |
 |---|---|---|---|
-| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | no figure: every segment loses carrier edges after a code step | not met |
-| function: phase error, 128 codes | at most 1.5 LSB | 2.85, 2.86 and 3.11 LSB in three segments at ff_cold; the fourth loses edges; at ss_cold and ss_hot the divider does not divide | not met |
-| swing: output swing into 50 fF | at least 80 % | 102.7 % in the three ff_cold segments that keep their edges | not met at tt, ss_cold, ss_hot |
-| dnl, settling, startup | 0.8 LSB, 3.3 ns, 100 ns | see `signoff/pending`; the divider fails its state check at ss_cold and ss_hot | not met |
-| quadrature: 16 samples at tt | at most 1 degree | trimmed 97.9 to 101.1 degrees in three samples; the other thirteen gave no figure | not met |
-| power at tt | at most 8 mW | 4.43 mW | met |
-| inl, agreement, logic bench, reset test, flow | | not built yet | listed in `signoff/pending` |
+| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.689, 0.705, 0.883 and 0.722 LSB in segments 0 to 3 | met |
+| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.973 LSB at ss_cold, 0.928 at ss_hot, 0.756 at ff_cold (segments 0 to 2); ff_cold segment 3 ran out of its 15 minutes on the loaded machine | met where measured |
+| swing: output swing into 50 fF | at least 80 % | 105.4 to 110.4 % | met where measured, as above |
+| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.496 (tt), 0.504 (ss_cold), 0.506 (ss_hot), 0.495 (ff_cold) | met on the schematic; the extracted core is not drawn yet |
+| dnl_stretch | at most 0.5 LSB | as above | missed at ss_cold and ss_hot (stretch, gates nothing) |
+| settling: six full-quadrant steps | at most 3.3 ns | 2.446 (tt), 2.863 (ss_cold), 3.007 (ss_hot), 1.967 (ff_cold) | met |
+| startup: supply ramp to the commanded phase | at most 100 ns | 37.1 ns (tt), 35.2 ns (ff_cold); at ss_cold and ss_hot the carrier had not started and held by the end of the 75 ns run | not met, listed |
+| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 7.0 to 45.7 degrees in 11 samples; 5 samples lose the carrier at a boundary code | not met, listed |
+| power at tt | at most 8 mW | 6.41 mW | met |
+| inl, agreement, logic bench, reset test, flow, core_dnl | | not built yet | listed in `signoff/pending` |
 
 ## Set-up and use
 
@@ -67,5 +69,6 @@ one bench at one corner.
 | `benches/` | transistor testbenches, their stimulus and measurement scripts |
 | `benches/blocks/` | block testbenches, run by `scripts/blocksim.py` |
 | `signoff/` | sign-off configuration, locked limits copy and the pending list |
+| `scripts/` | block-bench runner, block checks, integration accuracy, plots and core-minutes |
 | `tests/` | unit tests of the measurements, logic and stimulus |
 | `doc/` | design review, simulation rate, block checks and failure notes |
