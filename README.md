@@ -41,6 +41,10 @@ design failures met on the way are described in `doc/failures/`.
 | power at tt | at most 8 mW | 6.41 mW | met |
 | inl, agreement, logic bench, reset test, flow, core_dnl | | not built yet | listed in `signoff/pending` |
 
+The planted fault (summing-node MIM drawn ten times too wide) was not caught as
+a failing figure: the faulty runs lost the carrier and ended in an error, which
+signoff does not count as a catch. It is listed in `signoff/pending`.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice,
