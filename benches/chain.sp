@@ -20,8 +20,6 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 * 35 update edges: reset synchronizer, lead-in slot, 32 slots
 .option method=trap reltol=1e-4
 .save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
-.save v(xdut.ip) v(xdut.in) v(xdut.ap) v(xdut.an) v(xdut.xinterp.gap) v(xdut.xinterp.gan)
-.save v(xdut.sum_p) v(xdut.sum_n)
 .tran 2p 139.8125n 0 6p
 
 .control
@@ -31,8 +29,5 @@ set wr_vecnames
 set xtrtol=7
 run
 wrdata chain.txt v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
-* latch nodes, pair gates and summing node, to read the waveforms by eye
-wrdata chain_nodes.txt v(xdut.ip) v(xdut.in) v(xdut.ap) v(xdut.an) v(xdut.xinterp.gap) v(xdut.xinterp.gan)
-+ v(xdut.sum_p) v(xdut.sum_n) v(out)
 quit
 .endc

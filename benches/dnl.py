@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # dnl.py : phase DNL over one quadrant from held-code runs
 # ---------------------------------------------------------------------------
-"""Runs codes 0 to 32 of benches/dnl.sp in two ngspice processes side by
+"""Runs codes 0 to 32 of benches/dnl.sp in three ngspice processes side by
 side, one thread each, so that no run of the bench exceeds its time limit,
 and prints dnl_lsb."""
 
@@ -16,7 +16,7 @@ import post
 from phase import MeasurementError
 
 HERE = Path(__file__).resolve().parent
-PARTS = ((0, 16), (17, 32))
+PARTS = ((0, 10), (11, 21), (22, 32))
 
 
 def deck(header, netlist, first, last):

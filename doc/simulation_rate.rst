@@ -84,7 +84,7 @@ run and a 4.6 ns run 0.027 LSB (held runs of ``scripts/accuracy.py``'s deck,
 point with a time constant of about 0.6 ns, set by the self-biased CMOS stage
 of the buffer while the last limiting stage is settled after 2 ns. The dnl and
 quadrature benches therefore run 4.6 ns a code. The dnl bench runs its 33 codes
-in two ngspice processes side by side, because one process took 13 minutes
+in three ngspice processes side by side, because one process took 13 minutes
 at tt on a shared machine, close to the 15-minute limit of a run.
 
 3. Benches and CI
@@ -145,6 +145,8 @@ figures are over the cap of 360 core-minutes, and one chain run reached the
 15-minute limit, so the run table is not met yet and is listed in
 ``signoff/pending``. The chain runs took 9.0 to 9.6 minutes with eight of
 them side by side and nothing else, and the ff_cold runs 14.3 to 15.0 minutes
-while the dnl runs overlapped them. The dnl bench now runs two processes a
-run. The largest remaining costs are the 33 held codes of 4.6 ns in dnl and
+while the dnl runs overlapped them. The chain bench no longer writes the
+waveforms of its inner nodes, because the ff_cold run was stopped while it
+wrote its files (those nodes are saved for a run read by eye with
+``scripts/plot_waves.py``). The largest remaining costs are the 33 held codes of 4.6 ns in dnl and
 the twelve in each quadrature sample.

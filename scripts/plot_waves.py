@@ -3,7 +3,9 @@
 # plot_waves.py : waveforms of a chain run, to read by eye
 # ---------------------------------------------------------------------------
 """Plots the latch nodes, selector outputs, pair gates, summing node and
-output of a chain run's chain_nodes.txt over a time window."""
+output over a time window, from a wrdata file of a chain run that saved them
+(the chain deck saves only what its figures need, so a run to be read by eye
+adds these nodes to its .save and wrdata lines)."""
 
 import argparse
 import sys
