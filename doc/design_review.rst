@@ -119,7 +119,8 @@ section 3.
        the selector's settling never reaches the phase.
      - moderate
      - Steps 16 to 48 and 48 to 80 added; the worst of the six steps is
-       reported and the lead-in steps are not judged.
+       reported, and the two steps that only set up the next one are not
+       judged.
      - settling bench (2.45 ns at tt, ``signoff sim`` on 2026-12-20, commit
        76b0cf6); ``tests/test_post.py``
    * - C4
