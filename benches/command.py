@@ -32,6 +32,14 @@ def corner_files(name):
     return header, netlist
 
 
+def corner(name):
+    """Run folder, supply, header and cells of a command bench's run."""
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise SystemExit(f"{name}: SIGNOFF_VDD is not set")
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), float(vdd), *corner_files(name)
+
+
 def run(folder, deck_name, text, name):
     """One ngspice process on one deck; its log is kept beside the deck."""
     (folder / deck_name).write_text(text)

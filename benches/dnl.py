@@ -34,18 +34,14 @@ def deck(header, netlist, first, last):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        raise SystemExit("dnl: SIGNOFF_VDD is not set")
-    header, netlist = command.corner_files("dnl")
+    folder, vdd, header, netlist = command.corner("dnl")
     with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
         runs = [pool.submit(command.run, folder, f"dnl_{first}_{last}.sp", deck(header, netlist, first, last), "dnl")
                 for first, last in PARTS]
         for run in runs:
             run.result()
     try:
-        post.dnl(folder, float(vdd))
+        post.dnl(folder, vdd)
     except MeasurementError as error:
         raise SystemExit(f"dnl: {error}") from None
 

@@ -62,15 +62,11 @@ def deck(header, netlist, ramp):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        raise SystemExit("startup: SIGNOFF_VDD is not set")
-    header, netlist = command.corner_files("startup")
+    folder, vdd, header, netlist = command.corner("startup")
     for ramp in (False, True):
         command.run(folder, f"startup_{'ramp' if ramp else 'settled'}.sp", deck(header, netlist, ramp), "startup")
     try:
-        post.startup(folder, float(vdd), CODE)
+        post.startup(folder, vdd, CODE)
     except MeasurementError as error:
         raise SystemExit(f"startup: {error}") from None
 
