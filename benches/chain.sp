@@ -18,9 +18,9 @@ vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 * 35 update edges: reset synchronizer, lead-in slot, 32 slots
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
-.tran 2p 139.8125n 0 6p
+.tran 2p 132.1375n 0 6p
 
 .control
 set wr_singlescale

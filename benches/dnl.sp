@@ -18,9 +18,9 @@ vtrim0 trim0 0 {vdd*bit(trim,0)}
 vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save v(out) v(xdut.qp) v(xdut.qn)
-.tran 2p 4.6n 0 4p
+.tran 2p 3.5n 0 4p
 
 * The register's outputs are static sources, so each code restarts from an
 * operating point that already holds it and no logic needs to act.

@@ -7,8 +7,8 @@ and power testbenches as PWL sources. Run it after changing a sequence."""
 
 from pathlib import Path
 
-from timing import (arctan_table, CHAIN_PERIOD, POWER_CODES, CODE_EDGE, FIRST_EDGE, LAUNCH, QUADRATURE_CODES, QUICK_EDGES, QUICK_HIGH,
-                    QUICK_UPDATES, SETTLING_CODES, SETTLING_HOLD, UPDATE_PERIOD)
+from timing import (arctan_table, CHAIN_PERIOD, POWER_CODES, CODE_EDGE, FIRST_SAMPLE, LAUNCH, QUADRATURE_CODES, QUICK_EDGES,
+                    QUICK_HIGH, QUICK_UPDATES, SETTLING_CODES, SETTLING_HOLD, UPDATE_PERIOD, edge)
 
 HERE = Path(__file__).resolve().parent / "stimulus"
 EDGE = CODE_EDGE
@@ -34,16 +34,14 @@ def pwl(node, levels, launches):
     return "\n".join(lines)
 
 
-def sources(name, note, codes, period, first_edge, slots_per_code=1):
+def sources(name, note, codes, period, slots_per_code=1):
     """upd_clk, rst_n and code[6:0] for a list of code expressions, one per sampling edge."""
     # edges 0 and 1 clear the reset synchronizer, edge 2 samples codes[0]
-    launches = [0.0] + [first_edge + (1 + index * slots_per_code) * period + LAUNCH for index in range(1, len(codes))]
+    launches = [0.0] + [edge(FIRST_SAMPLE - 1 + index * slots_per_code, period) + LAUNCH for index in range(1, len(codes))]
     text = [
         banner(name, note),
         "* update clock and reset",
-        f"vupd_clk upd_clk 0 pulse(0 {{vdd}} {seconds(first_edge - EDGE / 2)} 50p 50p {seconds(period / 2 - EDGE)} {seconds(period)})",
-        "vrst_n rst_n 0 pwl(0 0 0.05n 0 0.1n {vdd})",
-        "",
+        quick_clock(period, FIRST_SAMPLE + len(codes) * slots_per_code + 1),
         "* code[6:0]",
     ]
     for bit in range(7):
@@ -51,15 +49,15 @@ def sources(name, note, codes, period, first_edge, slots_per_code=1):
     return "\n".join(text) + "\n"
 
 
-def quick_clock():
-    """upd_clk with edges at 0.1, 0.3 and 0.5 ns, then every update period."""
-    edges = list(QUICK_EDGES) + [QUICK_EDGES[-1] + UPDATE_PERIOD * index for index in range(1, QUICK_UPDATES + 1)]
+def quick_clock(period=UPDATE_PERIOD, count=len(QUICK_EDGES) + QUICK_UPDATES):
+    """upd_clk with edges at 0.1, 0.3 and 0.5 ns, then every period."""
+    edges = [edge(index, period) for index in range(count)]
     points = ["0 0"]
-    for index, edge in enumerate(edges):
-        high = QUICK_HIGH if index < len(QUICK_EDGES) - 1 else UPDATE_PERIOD / 2
-        points += [f"{seconds(edge - EDGE / 2)} 0", f"{seconds(edge + EDGE / 2)} {{vdd}}"]
+    for index, time in enumerate(edges):
+        high = QUICK_HIGH if index < FIRST_SAMPLE else period / 2
+        points += [f"{seconds(time - EDGE / 2)} 0", f"{seconds(time + EDGE / 2)} {{vdd}}"]
         if index < len(edges) - 1:
-            points += [f"{seconds(edge + high - EDGE / 2)} {{vdd}}", f"{seconds(edge + high + EDGE / 2)} 0"]
+            points += [f"{seconds(time + high - EDGE / 2)} {{vdd}}", f"{seconds(time + high + EDGE / 2)} 0"]
     lines, line = [], "vupd_clk upd_clk 0 pwl("
     for point in points:
         if len(line) + len(point) > 100:
@@ -124,17 +122,17 @@ def main(folder=HERE):
     # chain: lead-in code(32 s - 1), then code(n) = 37 n mod 128 for n = 32 s .. 32 s + 31
     codes = [f"chain_code(32*segment+{slot})" for slot in range(-1, 32)]
     (folder / "chain_codes.inc").write_text(
-        sources("chain_codes.inc", "chain sequence, one segment of 32 codes", codes, CHAIN_PERIOD, FIRST_EDGE))
+        sources("chain_codes.inc", "chain sequence, one segment of 32 codes", codes, CHAIN_PERIOD))
 
     # settling: each code held for two updates
     steps = SETTLING_CODES
     (folder / "settling_codes.inc").write_text(
-        sources("settling_codes.inc", "full-quadrant code steps, two updates each", [str(code) for code in steps], UPDATE_PERIOD, FIRST_EDGE, SETTLING_HOLD))
+        sources("settling_codes.inc", "full-quadrant code steps, two updates each", [str(code) for code in steps], UPDATE_PERIOD, SETTLING_HOLD))
 
     # power: a new code at every update
     codes = [str(code) for code in POWER_CODES]
     (folder / "power_codes.inc").write_text(
-        sources("power_codes.inc", "a new code at every update", codes, UPDATE_PERIOD, FIRST_EDGE))
+        sources("power_codes.inc", "a new code at every update", codes, UPDATE_PERIOD))
 
     # quick lead-in: three edges 0.2 ns apart clear the reset synchronizer and
     # sample the first code, which keeps restarted transients short

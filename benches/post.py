@@ -165,8 +165,14 @@ def settling(folder, vdd):
         stop = timing.edge(timing.FIRST_SAMPLE + hold * (index + 1), timing.UPDATE_PERIOD)
         edges = {"rising": rising(wave, vdd, start=start, stop=stop),
                  "falling": falling(wave, vdd, start=start, stop=stop)}
-        settle = phase.settle_time(edges, start, LSB_DEG / 360.0 * phase.CARRIER_PERIOD)
-        print(f"step {codes[index - 1]:3d} to {codes[index]:3d} settles in {settle * 1e9:.3f} ns")
+        try:
+            settle = phase.settle_time(edges, start, LSB_DEG / 360.0 * phase.CARRIER_PERIOD)
+            print(f"step {codes[index - 1]:3d} to {codes[index]:3d} settles in {settle * 1e9:.3f} ns")
+        except MeasurementError as error:
+            # A carrier that is lost or still moving has not settled within its hold.
+            settle = stop - start
+            print(f"step {codes[index - 1]:3d} to {codes[index]:3d} has not settled within "
+                  f"{settle * 1e9:.3f} ns ({error})")
         times.append(settle)
     if len(times) != len(timing.SETTLING_STEPS):
         raise MeasurementError("the code sequence does not hold every judged step")

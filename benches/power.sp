@@ -17,12 +17,12 @@ vtrim0 trim0 0 {vdd*bit(trim,0)}
 vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save i(vvdd) v(sign_i) v(sign_q) v(units_b) v(units_a)
-.tran 2p 32.25n 0 6p
+.tran 2p 24.55n 0 6p
 
 * edges 3 to 8 launch five new codes inside the window
-.meas tran supply_current avg i(vvdd) from=12.2n to=32.2n
+.meas tran supply_current avg i(vvdd) from=4.5n to=24.5n
 .meas tran power_mw param='-supply_current*vdd*1e3'
 
 .control

@@ -5,8 +5,8 @@
 """Runs codes 0, 32, 64 and 96, each a short transient from its own
 operating point with the register's outputs held by static sources, at trim
 codes 3 and 4, picks the sample's trim code from its own untrimmed steps and
-the nominal 0.5 degree trim step, and reruns the four codes at that trim code,
-all in one ngspice process so that the sample keeps its mismatch. Prints the
+the nominal 0.5 degree trim step, and reruns the four codes at that trim code
+unless it is 3 or 4, all in one ngspice process so that the sample keeps its mismatch. Prints the
 largest deviation of the four boundary steps from 90 degrees, untrimmed (mean
 of trim codes 3 and 4) and trimmed.
 
@@ -24,31 +24,43 @@ import numpy as np
 import command
 import phase
 import post
+import timing
 
 HERE = Path(__file__).resolve().parent
 TRIM_STEP_DEG = 0.5
 CODES = (0, 32, 64, 96)
 PERIOD = 400e-12
-STOP = 4.6e-9
+STOP = timing.HELD_STOP
 # each phase is the last rising edge of its run
 EDGE_FROM = STOP - 2 * PERIOD
 
 
+def held_runs(trim):
+    """Control lines that run the four codes at one trim code."""
+    lines = []
+    for index, code in enumerate(CODES):
+        name = f"edge_{trim}_{index}"
+        lines += [f"alterparam trim = {'$chosen_trim' if trim == 'chosen' else trim}",
+                  f"alterparam code = {code}",
+                  "reset",
+                  "run",
+                  "let half = v(vdd)[0]/2",
+                  f"meas tran {name} when v(out)=$&half rise=last from={EDGE_FROM}",
+                  f'set {name} = "$&{name}"',
+                  f"wrdata quadrature_{trim}_{code}.txt v(out) v(xdut.qp) v(xdut.qn)"]
+    return lines
+
+
 def deck(header, netlist):
-    runs = []
-    for trim in ("3", "4", "chosen"):
-        for index, code in enumerate(CODES):
-            name = f"edge_{trim}_{index}"
-            runs += [f"alterparam trim = {'$chosen_trim' if trim == 'chosen' else trim}",
-                     f"alterparam code = {code}",
-                     "reset",
-                     "run",
-                     "let half = v(vdd)[0]/2",
-                     f"meas tran {name} when v(out)=$&half rise=last from={EDGE_FROM}",
-                     f'set {name} = "$&{name}"',
-                     f"wrdata quadrature_{trim}_{code}.txt v(out) v(xdut.qp) v(xdut.qn)"]
-        if trim == "4":
-            runs += choice()
+    # a chosen trim code of 3 or 4 takes the edges already run
+    reused = {trim: [f'echo "edge_chosen_{index} = $edge_{trim}_{index}"' for index in range(4)] for trim in ("3", "4")}
+    runs = [*held_runs("3"), *held_runs("4"), *choice(),
+            "if chosen eq 3", *reused["3"],
+            "else",
+            "if chosen eq 4", *reused["4"],
+            "else", *held_runs("chosen"),
+            "end",
+            "end"]
     return "\n".join([
         f"* quadrature sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '')}",
         f'.include "{header}"',
@@ -63,7 +75,7 @@ def deck(header, netlist):
         "vtrim0 trim0 0 {vdd*bit(trim,0)}",
         "vtrim1 trim1 0 {vdd*bit(trim,1)}",
         "vtrim2 trim2 0 {vdd*bit(trim,2)}",
-        ".option method=trap reltol=1e-4",
+        ".option method=trap reltol=1e-3",
         ".save v(out) v(vdd) v(xdut.qp) v(xdut.qn)",
         f".tran 2p {STOP} 0 4p",
         ".control",
@@ -115,6 +127,17 @@ def choose_trim(skew):
     return int(min(7, max(0, np.floor(3.5 - skew / TRIM_STEP_DEG + 0.5))))
 
 
+def chosen_run(log):
+    """Whether the four codes were run again at a chosen trim code other than 3 or 4."""
+    match = re.search(r"(?m)^chosen_trim\s*=\s*(\S+)", log)
+    if not match:
+        raise SystemExit("quadrature: no chosen_trim in the log")
+    try:
+        return float(match[1]) not in (3.0, 4.0)
+    except ValueError:
+        raise SystemExit(f"quadrature: chosen_trim = {match[1]} is not a number") from None
+
+
 def figures(log):
     values = {}
     for name, value in re.findall(r"(?m)^(edge_\w+|chosen_trim)\s*=\s*(\S+)", log):
@@ -144,7 +167,7 @@ def main():
     header, netlist = command.corner_files("quadrature")
     log = command.run(folder, "quadrature.sp", deck(header, netlist), "quadrature")
     try:
-        for trim in ("3", "4", "chosen"):
+        for trim in ("3", "4", *(["chosen"] if chosen_run(log) else [])):
             for code in CODES:
                 post.divider_state(phase.read_wrdata(folder / f"quadrature_{trim}_{code}.txt",
                                                      [post.OUT, post.Q_P, post.Q_N]))

@@ -17,9 +17,9 @@ vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 * nine codes of two updates each after the reset synchronizer
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
-.tran 2p 80.25n 0 6p
+.tran 2p 72.55n 0 6p
 
 .control
 set wr_singlescale

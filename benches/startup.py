@@ -46,7 +46,7 @@ def deck(header, netlist, ramp):
         "vtrim1 trim1 0 {vdd*bit(trim,1)}",
         "vtrim2 trim2 0 {vdd*bit(trim,2)}",
         *(f"vcode{bit} code{bit} 0 {{{(CODE >> bit) & 1}*vdd}}" for bit in range(7)),
-        ".option method=trap reltol=1e-4",
+        ".option method=trap reltol=1e-3",
         f".save {saves}",
         f".tran 2p {stop} 0 6p",
         ".control",

@@ -4,17 +4,23 @@
 
 import math
 
-FIRST_EDGE = 0.2e-9        # first upd_clk rising edge
 CHAIN_PERIOD = 3.9875e-9   # 32 updates sweep one carrier period
 UPDATE_PERIOD = 4e-9       # 250 MHz
 LAUNCH = 1e-9              # code launch after an upd_clk edge
 CODE_EDGE = 50e-12
 FIRST_SAMPLE = 2           # edges 0 and 1 clear the reset synchronizer
 
+# Edges 0 and 1 come 0.2 ns apart, so that the first code is sampled at
+# 0.5 ns and no run spends two update periods on the reset synchronizer.
+QUICK_EDGES = (0.1e-9, 0.3e-9, 0.5e-9)
+QUICK_HIGH = 0.1e-9
+
 
 def edge(index, period):
     """Time of upd_clk rising edge number index."""
-    return FIRST_EDGE + index * period
+    if index < FIRST_SAMPLE:
+        return QUICK_EDGES[index]
+    return QUICK_EDGES[FIRST_SAMPLE] + (index - FIRST_SAMPLE) * period
 
 
 def chain_code(slot):
@@ -47,11 +53,12 @@ SETTLING_HOLD = 2
 
 # power: a new code at every update, the sequence of the chain
 POWER_CODES = [37 * slot % 128 for slot in range(7)]
-POWER_STOP = 32.25e-9
+POWER_STOP = 24.55e-9
 
 # quick lead-in of restarted transients (dnl, quadrature): three edges clear
 # the reset synchronizer and sample the first code, then the 250 MHz clock
-QUICK_EDGES = (0.1e-9, 0.3e-9, 0.5e-9)
-QUICK_HIGH = 0.1e-9
 QUICK_UPDATES = 4
+
+# held-code runs of dnl and quadrature, from the operating point
+HELD_STOP = 3.5e-9
 QUADRATURE_CODES = (0, 32, 64, 96)

@@ -78,6 +78,60 @@ benches now sample 60 ps later. The selector's straight and crossed paths
 differ by at most 0.0014 degree and its break-before-make gap is 41 to 99 ps
 (``benches/blocks/sel_tb.sp``, four corners).
 
+The ladder was then replaced by a current-steering trim, because it held the
+clock bias low for tens of nanoseconds after a supply ramp and took 75 of the
+divider's 92 MOS devices (note "Ladder trim still holds the clock bias after
+a ramp"). Each trim bit steers a binary-weighted sink of 5 uA per step to the
+far end of RK on the ckp or the ckn side, and the divider now has 33 MOS
+devices. The table below gives ``benches/blocks/div2_trim.sp`` for the new
+trim in the whole IP (tag ``_sink``, 2026-12-21, trap, reltol 1e-3, 4 ps),
+with the buffer of before its second rework as the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean step (deg)
+     - Steps (deg)
+     - Trim 3 / 4 (deg)
+     - Untrimmed (deg)
+   * - tt
+     - 0.497
+     - 0.496 to 0.499
+     - -0.463 / +0.036
+     - -0.214
+   * - ss_cold
+     - 0.477
+     - 0.476 to 0.479
+     - -0.434 / +0.046
+     - -0.194
+   * - ss_hot
+     - 0.536
+     - 0.530 to 0.543
+     - -0.482 / +0.061
+     - -0.211
+   * - ff_cold
+     - 0.545
+     - 0.540 to 0.553
+     - -0.503 / +0.049
+     - -0.227
+
+The trim is monotonic at every corner. Mismatch of the sinks and trim
+resistors was not simulated. Run in the same company at tt, the ladder gave
+0.525 degree a step and -0.160 degree untrimmed, so the untrimmed skew moved
+by -0.054 degree, which the symmetric offsets at codes 3 and 4 (-2.47 and
++2.47 mV) do not explain. Its cause was not isolated. At tt
+``benches/blocks/div2_load.sp`` (tag ``_sink``) gives a latch swing of
+0.317 V, and the divider state held at all 653 samples through 32 sign flips,
+the weakest 123 mV. The other corners of that bench were not rerun.
+
+After a supply ramp from 0 V in 10 ns (``benches/blocks/div2_ramp.sp``, code
+21, trim 4, no divider state), the latches divide from 15.2, 18.4 and
+22.0 ns at tt, ss_cold and ss_hot, against 52.0 ns at ss_cold with the
+ladder. The output phase holds within 1 LSB of its final value from 43.6,
+41.6 and 43.2 ns, limited by ib_div, which overshoots and settles over about
+40 ns.
+
 3. Pair drivers and pair law
 ============================
 
@@ -190,6 +244,53 @@ periods (note "buffer_step_duty"). The buffer draws 1.52 mA at tt
 resistively loaded pair of this PDK gives at most 1.7 to 1.9 of gain at
 2.5 GHz, so four limiting stages and a 200 uA CMOS stage are needed for a full
 carrier there (note "buffer_slow_corner").
+
+Every tail of the buffer was then moved to a line of its own, held by a
+120 uA diode and fed from ib through a long NMOS copy and a PMOS mirror,
+because a held code started from the operating point drifted for several
+nanoseconds while the carrier's first periods kicked the old tail line (note
+"buffer_tail_line"). The buffer now has 42 MOS devices and draws 1.67 mA at
+tt. The table below gives the figures of that design in the whole IP
+(``buf_code.sp`` and ``buf_step.sp``, tag ``_final``, and the new
+``buf_hold.sp``, 2026-12-21, trap, reltol 1e-3, 4 ps). Held-code error is the
+phase of code 16 in the 0.8 ns window ending 3 or 3.5 ns after the operating
+point, against the window ending at 8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty, codes 0 / 16 / 32 (%)
+     - AM-PM (ps)
+     - Step 16 to 48, error at 3.3 ns (LSB)
+     - Held code at 3 / 3.5 ns (LSB)
+   * - tt
+     - 47.2 / 47.3 / 47.2
+     - 2.39
+     - 0.025
+     - +0.042 / +0.055
+   * - ss_cold
+     - 52.2 / 52.4 / 52.2
+     - 1.94
+     - 0.110
+     - +0.576 / +0.036
+   * - ss_hot
+     - 50.9 / 51.8 / 50.9
+     - 1.38
+     - not run
+     - not run
+   * - ff_cold
+     - 46.7 / 46.9 / 46.7
+     - 2.03
+     - not run
+     - not run
+
+Before the change the held code read -0.259 / -0.105 LSB at tt and
++0.219 / -0.173 LSB at ss_cold (tag ``_r3``). At ss_cold the carrier's first
+lobe holds the limiters on one side until about 1.2 ns, so a 3 ns run is too
+short there, and the held-code benches run 3.5 ns. At tt the rest of the
+error comes from the unit-tail line of the interpolator, which recovers over
+several nanoseconds. The step still misses 0.1 LSB at ss_cold, by 0.01 LSB.
 
 5. Bias and headroom
 ====================

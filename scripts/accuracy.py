@@ -27,9 +27,11 @@ import post  # noqa: E402
 import timing  # noqa: E402
 
 CELLS = ["ingrot_bias", "ingrot_div2", "ingrot_sel", "ingrot_interp", "ingrot_buf"]
-CANDIDATES = [("gear", "4p"), ("trap", "4p"), ("trap", "6p")]
+CANDIDATES = [("trap", "4p"), ("trap", "6p")]
+REFERENCE_RELTOL = "1e-4"
+BENCH_RELTOL = "1e-3"
 HELD_CODE = 16
-HELD_STOP = "4.6n"
+HELD_STOP = f"{timing.HELD_STOP * 1e9:g}n"
 CHAIN_SLOTS = 6
 
 
@@ -37,7 +39,7 @@ def cells():
     return "\n".join(f".include $ROOT/build/xschem/{cell}.sub" for cell in CELLS)
 
 
-def held_deck(method, step, stop):
+def held_deck(method, step, stop, reltol=BENCH_RELTOL):
     return f"""accuracy of a held code
 {cells()}
 .param code={HELD_CODE} trim=4
@@ -50,7 +52,7 @@ vvdd vdd 0 {{vdd}}
 vtrim0 trim0 0 {{vdd*bit(trim,0)}}
 vtrim1 trim1 0 {{vdd*bit(trim,1)}}
 vtrim2 trim2 0 {{vdd*bit(trim,2)}}
-.option method={method} reltol=1e-4
+.option method={method} reltol={reltol}
 .save v(out) v(xdut.qp) v(xdut.qn)
 .tran 2p {stop} 0 {step}
 .control
@@ -67,7 +69,7 @@ def chain_stop():
     return timing.edge(timing.FIRST_SAMPLE + 2 + CHAIN_SLOTS - 1, timing.CHAIN_PERIOD) + 0.05e-9
 
 
-def chain_deck(method, step, trtol=7):
+def chain_deck(method, step, trtol=7, reltol=BENCH_RELTOL):
     return f"""accuracy of the first chain slots
 {cells()}
 .param segment=0 trim=4
@@ -79,7 +81,7 @@ vvdd vdd 0 {{vdd}}
 vtrim0 trim0 0 {{vdd*bit(trim,0)}}
 vtrim1 trim1 0 {{vdd*bit(trim,1)}}
 vtrim2 trim2 0 {{vdd*bit(trim,2)}}
-.option method={method} reltol=1e-4
+.option method={method} reltol={reltol}
 .save v(out) v(xdut.qp) v(xdut.qn) v(sign_i) v(sign_q) v(units_b) v(units_a)
 .tran 2p {chain_stop() * 1e9:.4f}n 0 {step}
 .control
@@ -124,8 +126,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     vdd = blocksim.corners()[args.corner]["vdd"]
-    runs = {"held_gear_2p_8n": held_deck("gear", "2p", "8n"), "held_gear_2p": held_deck("gear", "2p", HELD_STOP),
-            "chain_gear_2p": chain_deck("gear", "2p", trtol=None)}
+    runs = {"held_gear_2p_8n": held_deck("gear", "2p", "8n", REFERENCE_RELTOL),
+            "held_gear_2p": held_deck("gear", "2p", HELD_STOP, REFERENCE_RELTOL),
+            "chain_gear_2p": chain_deck("gear", "2p", None, REFERENCE_RELTOL)}
     for method, step in CANDIDATES:
         runs[f"held_{method}_{step}"] = held_deck(method, step, HELD_STOP)
         runs[f"held_{method}_{step}_8n"] = held_deck(method, step, "8n")

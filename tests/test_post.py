@@ -53,7 +53,7 @@ def write(path, time, columns):
 
 
 def chain_files(folder, segment, error_code=None, error_ps=0.0, stale_slot=None):
-    time = np.arange(0.0, 139.8125e-9, STEP)
+    time = np.arange(0.0, timing.edge(timing.FIRST_SAMPLE + 33, timing.CHAIN_PERIOD) + 0.05e-9, STEP)
     codes = [timing.chain_code(32 * segment + slot) for slot in range(-1, 32)]
     changes = [0.0] + [timing.edge(timing.FIRST_SAMPLE + index, timing.CHAIN_PERIOD) + 0.7e-9
                        for index in range(1, 33)]
@@ -115,7 +115,7 @@ def test_chain_with_stale_lines_fails(tmp_path):
 
 def settling_files(folder, settle_ns):
     """Each code's edges start 30 ps off and are on time settle_ns after its sampling edge."""
-    time = np.arange(0.0, 80.25e-9, STEP)
+    time = np.arange(0.0, timing.edge(timing.FIRST_SAMPLE + timing.SETTLING_HOLD * len(timing.SETTLING_CODES), timing.UPDATE_PERIOD) + 0.05e-9, STEP)
     codes = timing.SETTLING_CODES
     samples = [timing.edge(timing.FIRST_SAMPLE + timing.SETTLING_HOLD * index, timing.UPDATE_PERIOD)
                for index in range(len(codes))]
@@ -140,6 +140,20 @@ def test_slower_settling_reads_longer(tmp_path, capsys):
     settling_files(tmp_path, 3.6)
     post.settling(tmp_path, VDD)
     assert figures(capsys.readouterr().out)["settle_ns"] == pytest.approx(3.6, abs=0.25)
+
+
+def test_lost_carrier_reads_its_whole_hold(tmp_path, capsys):
+    settling_files(tmp_path, 2.5)
+    wave = phase.read_wrdata(tmp_path / "settling.txt", [post.OUT, post.Q_P, post.Q_N, *post.LINES])
+    sample = timing.edge(timing.FIRST_SAMPLE + timing.SETTLING_HOLD * 3, timing.UPDATE_PERIOD)
+    lost = (wave["time"] > sample + 0.5e-9) & (wave["time"] < sample + 7e-9)
+    wave[post.OUT][lost] = 0.0
+    write(tmp_path / "settling.txt", wave["time"], {name: wave[name] for name in wave if name != "time"})
+    post.settling(tmp_path, VDD)
+    out = capsys.readouterr().out
+    hold = timing.SETTLING_HOLD * timing.UPDATE_PERIOD * 1e9
+    assert figures(out)["settle_ns"] == pytest.approx(hold, abs=1e-6)
+    assert "has not settled" in out
 
 
 def test_dnl_of_held_codes(tmp_path, capsys):

@@ -70,3 +70,13 @@ def test_missing_or_disagreeing_values_fail():
         quadrature.figures("\n".join(lines + ["chosen_trim = 6"]))
     with pytest.raises(SystemExit):
         quadrature.figures("\n".join(lines[:-1] + ["edge_chosen_3 = garbled", "chosen_trim = 2"]))
+
+
+def test_chosen_run_only_for_other_codes():
+    assert quadrature.chosen_run("chosen_trim = 2.000000e+00\n")
+    assert not quadrature.chosen_run("chosen_trim = 3.000000e+00\n")
+    assert not quadrature.chosen_run("chosen_trim = 4\n")
+    with pytest.raises(SystemExit):
+        quadrature.chosen_run("no choice here\n")
+    with pytest.raises(SystemExit):
+        quadrature.chosen_run("chosen_trim = three\n")

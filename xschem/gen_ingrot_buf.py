@@ -15,7 +15,7 @@ PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-# Every NMOS mirror finger (1.2u/0.3u) carries 10 uA of the 40 uA on ib, and
+# Every NMOS tail finger (1.2u/0.3u) carries 10 uA at the voltage of nb, and
 # every PMOS bleed finger (1.6u/0.3u) 10 uA of the 20 uA in the PMOS diode.
 
 FINGER      = 1.2
@@ -23,6 +23,17 @@ TAIL_L      = 0.3
 PFINGER     = 1.6
 PFINGER_L   = 0.3
 BLEED_REF   = 2
+
+# Tail line. The tails sit on nb, held by a 120 uA diode, because their drains
+# step when the carrier starts and kick the gate line, and from the 40 uA diode
+# on ib that kick took about 1 ns to decay. The copies are long, so that their
+# Vds offset moves the ratio by about 5 % at most over the corners.
+REF_FINGER  = 2.4
+REF_L       = 2.0
+REF_PFINGER = 1.6
+REF_PL      = 1.0
+REF_COPY    = 2
+LINE        = 12
 
 # Linear stages: tail fingers per side, pair (w, l, ng), degeneration, load,
 # bleed fingers
@@ -106,7 +117,7 @@ def wire(name, p, m, femto):
 
 
 def tail(name, drain, fingers, why=""):
-    mos(name, "n", drain, "ib", "vss", FINGER * fingers, TAIL_L, fingers, why)
+    mos(name, "n", drain, "nb", "vss", FINGER * fingers, TAIL_L, fingers, why)
 
 
 def bleed(name, drain, fingers, why=""):
@@ -117,7 +128,11 @@ def devices():
     D.clear()
 
     # bias
-    tail("Mb", "ib", 4, "diode, 10 uA per finger")
+    mos("Mb", "n", "ib", "ib", "vss", REF_FINGER * 4, REF_L, 4, "input diode, long to hold the copy ratio")
+    mos("Mbl", "n", "pt", "ib", "vss", REF_FINGER * REF_COPY, REF_L, REF_COPY, "20 uA into the line's PMOS diode")
+    mos("Mpt", "p", "pt", "pt", "vdd", REF_PFINGER * REF_COPY, REF_PL, REF_COPY, "PMOS diode for the tail line")
+    mos("Mpl", "p", "nb", "pt", "vdd", REF_PFINGER * LINE, REF_PL, LINE, f"{LINE * 10} uA into Mnl")
+    tail("Mnl", "nb", LINE, f"tail-line diode, {LINE * 10} uA for a 0.4 ns line")
     tail("Mbr", "pb", BLEED_REF, "20 uA into the PMOS diode")
     mos("Mpd", "p", "pb", "pb", "vdd", PFINGER * BLEED_REF, PFINGER_L, BLEED_REF, "PMOS diode for the bleeds")
 

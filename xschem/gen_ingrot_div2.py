@@ -95,16 +95,16 @@ HOLD         = (12.0, 0.13, 6)
 CLOCK        = (32.0, 0.13, 16)
 TAIL         = (228.0, 1.0, 114)       # 14.25 x MB1, 0.57 mA
 REFERENCE    = (16.0, 1.0, 8)          # local diode at 40 uA
-SINK         = (36.0, 1.0, 18)
+SINK         = (24.0, 1.0, 12)
+TRIM_SINK    = (2.0, 1.0, 1)           # per finger, 5 uA
+STEER        = (2.0, 0.13, 1)          # per finger
 INVERTER_P   = (0.6, 0.13, 1)
 INVERTER_N   = (0.3, 0.13, 1)
-SELECT       = (2.0, 0.13, 1)
 COUPLE       = 16.0                    # cap_cmim side
 BIAS         = (0.5, 4.75)             # about 2.5 kohm
 SHIFT        = (0.5, 5.2)              # about 2.75 kohm
-STEP         = (35.0, 1.0, 5)          # about 0.55 kohm in triode
-STEP_TRIM    = (1.0, 0.34)             # about 160 ohm
-LADDER_SINK  = (1.0, 1.0, 1)
+TRIM_PMOS    = (35.0, 0.23, 5)         # about 0.2 kohm in triode
+TRIM_RPPD    = (1.0, 0.59)             # about 220 ohm
 SHIFT_HOLD   = 12.0                    # cap_cmim side
 LATCH_WIRE   = 4.0                     # fF, cross wiring and the selector
 
@@ -154,64 +154,53 @@ def build():
     sheet.cmim("CK2", "clk_n", "ckn", COUPLE, "0.4 pF, about 4x the two clock gates", 300, 0)
     sheet.rppd("RK1", "bias_p", "ckp", BIAS, "2.5 kohm, recharges CK1 within a supply ramp", 600, 0)
     sheet.rppd("RK2", "bias_n", "ckn", BIAS, "2.5 kohm, recharges CK2 within a supply ramp", 900, 0)
-    sheet.text("The clock gates sit about 0.25 V below vdd (92.5 uA in RS),\n"
+    sheet.text("The clock gates sit about 0.33 V below vdd at tt (about 0.115 mA in RS),\n"
                "which splits the ss_cold headroom below the data pair evenly between\n"
                "the clock pair and the tail. A smaller shift puts the clock pair in\n"
                "triode at the crossing, a larger one starves the tail.", 0, 100, 0.22)
-    sheet.rppd("RS", "vdd", "tap7", SHIFT, "2.75 kohm, 0.25 V shift, low to charge the ladder within a supply ramp", 1200, 0)
-    sheet.cmim("CS", "vdd", "tap7", SHIFT_HOLD, "0.2 pF, holds the shift on vdd", 1500, 0)
+    sheet.rppd("RS", "vdd", "shift", SHIFT, "2.75 kohm, sets the shift", 1200, 0)
+    sheet.cmim("CS", "vdd", "shift", SHIFT_HOLD, "0.2 pF, holds the shift on vdd", 1500, 0)
     sheet.mos("MB1", "nmos", "ib", "ib", "vss", "vss", REFERENCE, "local diode, 40 uA", 1800, 0)
-    sheet.mos("MB2", "nmos", "tap7", "ib", "vss", "vss", SINK, "2.25 x MB1, 90 uA", 2100, 0)
-    sheet.mos("MB3", "nmos", "tap0", "ib", "vss", "vss", LADDER_SINK, "MB1 / 16, 2.5 uA in the ladder", 2400, 0)
+    sheet.mos("MB2", "nmos", "shift", "ib", "vss", "vss", SINK,
+              "1.5 x MB1, about 75 uA with its drain near 0.9 V at tt", 2100, 0)
 
     # quadrature trim
     sheet.text("---- quadrature trim ----", 0, 220, 0.3)
-    sheet.text("The trim offsets the DC bias of ckp against ckn, which moves the rising\n"
-               "clock crossing one way and the falling one the other, so the master and\n"
-               "slave start tracking earlier or later against each other. bias_p takes\n"
-               "tap t and bias_n tap 7 - t of the ladder, so each code step moves the\n"
-               "clock offset by about 3.6 mV at tt and Q by about 0.5 degree. The RK\n"
-               "resistors carry no DC current, so the select switches add no error.\n"
-               "Each ladder step is a PMOS in triode with an rppd in series, not rppd\n"
-               "alone, because the latches follow the clock crossing less closely at\n"
-               "the slow corners and the PMOS resistance rises there. The rppd share\n"
-               "(a fifth at tt) keeps ss_hot from being overcorrected.", 0, 260, 0.22)
-    for index in range(7):
-        sheet.mos(f"MR{index}", "pmos", f"step{index}", "vss", f"tap{index + 1}", "vdd", STEP,
-                  "ladder step, 1.4 mV at tt", 2400 + 300 * index, 560)
-        sheet.rppd(f"RT{index}", f"step{index}", f"tap{index}", STEP_TRIM, "ladder step, 0.4 mV",
-                   2400 + 300 * index, 760)
+    sheet.text("The trim offsets the DC bias of ckp against ckn. Bit b steers a sink of\n"
+               "2^b x 5 uA to bias_p while trim b is low and to bias_n while it is high.\n"
+               "The sink current drops across the trim resistor of its side (MRP with RTP,\n"
+               "or MRN with RTN), so each code step moves the clock offset by about 4.7 mV\n"
+               "at tt and Q by about 0.5 degree. The sinks' total (about 40 uA at tt) always\n"
+               "flows in RS, so the common mode does not follow the code. The sinks pull at\n"
+               "the far end of RK, so the clock gates carry no switch and RK no DC current.\n"
+               "Each trim resistor is a PMOS in triode with an rppd in series, not rppd\n"
+               "alone, because the latches follow the clock crossing less closely at the\n"
+               "slow corners and the PMOS resistance rises there. The rppd share (half at\n"
+               "tt) keeps ss_hot from being overcorrected.\n"
+               "Both switches of a bit are NMOS, so the sink sees the same drain voltage\n"
+               "on either side. A PMOS switch on the bias_p side raised that voltage and\n"
+               "the sink current by 7 to 14%, and codes 3 and 4 no longer straddled zero.", 0, 260, 0.22)
+    for side in ("p", "n"):
+        x = 0 if side == "p" else 600
+        sheet.mos(f"MR{side.upper()}", "pmos", f"trim_{side}", "vss", "shift", "vdd", TRIM_PMOS,
+                  "trim resistor, 1.0 mV per 5 uA at tt", x, 700)
+        sheet.rppd(f"RT{side.upper()}", f"trim_{side}", f"bias_{side}", TRIM_RPPD,
+                   "trim resistor, 1.1 mV per 5 uA", x + 300, 700)
     for bit in range(3):
-        x = 600 * bit
-        sheet.mos(f"MP{bit}1", "pmos", f"bit{bit}_n", f"trim{bit}", "vdd", "vdd", INVERTER_P,
-                  "trim inverter", x, 700)
-        sheet.mos(f"MN{bit}1", "nmos", f"bit{bit}_n", f"trim{bit}", "vss", "vss", INVERTER_N,
-                  "trim inverter", x, 840)
-        sheet.mos(f"MP{bit}2", "pmos", f"bit{bit}", f"bit{bit}_n", "vdd", "vdd", INVERTER_P,
-                  "trim inverter", x + 300, 700)
-        sheet.mos(f"MN{bit}2", "nmos", f"bit{bit}", f"bit{bit}_n", "vss", "vss", INVERTER_N,
-                  "trim inverter", x + 300, 840)
-
-    # select trees, bias_p on tap t and bias_n on tap 7 - t
-    # Each select switch is a transmission gate. A PMOS alone cannot lift the
-    # clock bias from 0 V after a supply ramp, because the taps then sit near
-    # its threshold with its well at vdd, and the divider would not start.
-    for side, (zero, one) in (("p", ("", "_n")), ("n", ("_n", ""))):
-        y = 1000 if side == "p" else 1400
-        sources = [f"tap{index}" for index in range(8)]
-        for bit in range(3):
-            count = len(sources) // 2
-            outputs = [f"bias_{side}" if count == 1 else f"select_{side}{bit}{index}" for index in range(count)]
-            for index, node in enumerate(outputs):
-                for branch, (source, gate, other) in enumerate(
-                        ((sources[2 * index], f"bit{bit}{zero}", f"bit{bit}{one}"),
-                         (sources[2 * index + 1], f"bit{bit}{one}", f"bit{bit}{zero}"))):
-                    sheet.mos(f"MS{side.upper()}{bit}{index}{branch}", "pmos", node, gate, source, "vdd", SELECT,
-                              "tap select", 300 * (4 * bit + 2 * index + branch), y + 140 * bit)
-                    sheet.mos(f"MZ{side.upper()}{bit}{index}{branch}", "nmos", node, other, source, "vss", SELECT,
-                              "tap select, passes the taps while they rise", 300 * (4 * bit + 2 * index + branch),
-                              y + 70 + 140 * bit)
-            sources = outputs
+        x = 1200 + 600 * bit
+        fingers = 2 ** bit
+        sheet.mos(f"MI{bit}", "nmos", f"sink{bit}", "ib", "vss", "vss",
+                  (TRIM_SINK[0] * fingers, TRIM_SINK[1], fingers),
+                  f"{fingers}/8 x MB1, {5 * fingers:g} uA", x, 980)
+        steer = (STEER[0] * fingers, STEER[1], fingers)
+        sheet.mos(f"MSP{bit}", "nmos", "bias_p", f"trim{bit}_n", f"sink{bit}", "vss", steer,
+                  "steers to bias_p while the bit is low, wide to keep the sink saturated at ss_cold", x, 840)
+        sheet.mos(f"MSN{bit}", "nmos", "bias_n", f"trim{bit}", f"sink{bit}", "vss", steer,
+                  "steers to bias_n while the bit is high, wide to keep the sink saturated at ss_cold", x + 300, 840)
+        sheet.mos(f"MP{bit}", "pmos", f"trim{bit}_n", f"trim{bit}", "vdd", "vdd", INVERTER_P,
+                  "trim inverter", x, 1120)
+        sheet.mos(f"MN{bit}", "nmos", f"trim{bit}_n", f"trim{bit}", "vss", "vss", INVERTER_N,
+                  "trim inverter", x + 300, 1120)
     return sheet
 
 

@@ -119,9 +119,14 @@ end
 
 * AM-PM: codes 0 and 32 carry the full amplitude, code 16 0.707 of it. The
 * first figure runs from the summing node, the last from the limiter input.
+* Delays are taken modulo the period, so each difference is wrapped into
+* half a period.
 let ampm_ps = $delay_16 - $delay_0
+let ampm_ps = ampm_ps - 400*floor(ampm_ps/400 + 0.5)
 let ampm_32_ps = $delay_16 - $delay_32
+let ampm_32_ps = ampm_32_ps - 400*floor(ampm_32_ps/400 + 0.5)
 let limiter_ampm_ps = $limiter_delay_16 - $limiter_delay_0
+let limiter_ampm_ps = limiter_ampm_ps - 400*floor(limiter_ampm_ps/400 + 0.5)
 print ampm_ps ampm_32_ps limiter_ampm_ps
 quit
 .endc

@@ -10,7 +10,7 @@ ingrot_div2 load testbench
 .include $ROOT/build/xschem/ingrot_buf.sub
 .include $ROOT/benches/ingrot_ip.inc
 .include $ROOT/benches/divider_state.inc
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3
 .param trim=3 units=32
 .csparam vdd_level={vdd}
 

@@ -29,3 +29,7 @@ Fix
 Open. A faster centring loop (a smaller resistor) moved the ss_cold duty to
 67 % in the buffer alone (see "Buffer: the CMOS chain distorts the duty
 cycle at ss_cold"), so the resistor was not changed.
+
+After the buffer's tails moved to a line of their own (note
+"buffer_tail_line"), the step at ss_cold reads 0.110 LSB at 3.3 ns
+(``buf_step_final-ss_cold``), still 0.01 LSB above its 0.1 LSB target.

@@ -33,3 +33,6 @@ within a few nanoseconds once the bias current is up. The select switches are
 2 um wide (were 0.5 um). In a diagnostic rerun at tt the divider started
 22 ns after the ramp began and the output phase drifted towards its final
 value with a time constant of about 10 ns, still set by the PMOS ladder steps.
+
+The ladder and its select trees were later replaced by a current-steering
+trim (note "Ladder trim still holds the clock bias after a ramp").

@@ -26,3 +26,6 @@ Fix
 
 The trim now offsets the DC bias of the two clock phases against each other
 through a tapped ladder and two select trees, which loads no latch node.
+
+The ladder and its select trees were later replaced by a current-steering
+trim (note "Ladder trim still holds the clock bias after a ramp").

@@ -28,3 +28,6 @@ alone overcorrected ss_hot (0.71 degree against 0.59 at ff_cold, run folders
 rppd. With the final latch sizes the step is 0.49 degree at tt, 0.42 at
 ss_cold, 0.57 at ss_hot and 0.49 at ff_cold, monotonic at all four
 (``build/blocks/div2_trim-*``). The ss_cold step is close to its lower limit.
+
+The ladder and its select trees were later replaced by a current-steering
+trim (note "Ladder trim still holds the clock bias after a ramp").
