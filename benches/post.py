@@ -195,7 +195,7 @@ def startup(folder, vdd, code, hold=START_HOLD):
     settled = phase.read_wrdata(folder / "startup_settled.txt", [OUT, Q_P, Q_N, *LINES])
     stop = settled["time"][-1]
     logic_acted(settled, vdd, [(stop, code)])
-    target = 2 * held_phase(settled, vdd, window=2e-9)
+    target = 2 * held_phase(settled, vdd, window=1.2e-9)
     # modulo 180 degrees: a supply ramp may leave the divider in either state
     ramp = phase.read_wrdata(folder / "startup_ramp.txt", [OUT, *LINES])
     logic_acted(ramp, vdd, [(ramp["time"][-1], code)])

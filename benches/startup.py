@@ -16,7 +16,7 @@ from phase import MeasurementError
 
 HERE = Path(__file__).resolve().parent
 CODE = 21
-SETTLED_STOP = 8e-9
+SETTLED_STOP = 5e-9
 RAMP_STOP = 75e-9
 
 

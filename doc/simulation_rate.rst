@@ -5,87 +5,76 @@ ingrot simulation rate
 1. Integration settings
 =======================
 
-The whole IP (408 MOS devices at commit 4398755, of which 239 are in the
-interpolator with its drivers and 92 in the divider, 28 of them added to the
-divider's trim select after the runs below) was run at tt with candidate integration settings, and each was
-compared with a gear run at a 2 ps maximum step (``scripts/accuracy.py``,
-run on 2026-12-20 at 22:52 on the sources of commit 2b8b8d9, three ngspice
-processes side by side while two more simulations shared the machine). A held
-run is code 16 from its own operating point with static register outputs, as
-the dnl and quadrature benches run it. A chain run is the first six slots of
-chain segment 0 (36.1 ns) with the logic in the loop. The difference is the
-largest change of a measured phase.
+The whole IP (353 MOS devices at commit e4bec13: 239 in the interpolator
+with its drivers, 42 in the buffer, 33 in the divider, 32 in the selector and
+7 in the bias) was run at tt with the benches' settings and each run was
+compared with a gear run at a 2 ps maximum step and reltol 1e-4
+(``scripts/accuracy.py``, 2026-12-21 at 03:39, sources of commit e4bec13
+before its held-run length was set, three ngspice processes side by side
+while one chain run shared the machine). A held run is code 16 from its own
+operating point with static register outputs, as the dnl and quadrature
+benches run it. A chain run is the first six slots of chain segment 0
+(24.2 ns) with the logic in the loop. The difference is the largest change of
+a measured phase.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Run, reltol 1e-3
      - Wall time (s)
      - Rate (s/ns, loading included)
      - Difference from gear, 2 ps (LSB)
-   * - held, gear, 4 ps
-     - 15.3
-     - 5.10
-     - 0.209
    * - held, trap, 4 ps
-     - 16.4
-     - 5.48
-     - 0.004
+     - 15.7
+     - 4.49
+     - 0.003
    * - held, trap, 6 ps
-     - 12.6
-     - 4.19
-     - 0.092
-   * - chain, gear, 4 ps
-     - 250.1
-     - 6.92
-     - 0.153
+     - 12.1
+     - 3.47
+     - 0.096
    * - chain, trap, 4 ps
-     - 201.5
-     - 5.58
-     - 0.019
-   * - chain, trap, 6 ps
-     - 168.7
-     - 4.67
-     - 0.052
-
-Gear at 4 ps misses both bounds (0.05 LSB for held codes and 0.15 LSB for the
-chain), so the benches run trap: at a 4 ps step for dnl and quadrature, which
-need 0.05 LSB, and at a 6 ps step for chain, settling, power and startup,
-which need 0.15 LSB. Every bench runs at reltol 1e-4.
-
-The chain runs above had trtol at 1, because ngspice lowers it for a circuit
-with XSPICE devices (failure note "xspice_trtol"). The benches with the logic
-now keep it at 7, like the held-code benches. Rerun with the divider of commit
-4398755 at tt (2026-12-20 at 00:09), against a gear run at 2 ps with trtol 1:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run, trtol 7
-     - Wall time (s)
-     - Rate (s/ns, loading included)
-     - Difference from gear, 2 ps (LSB)
-   * - chain, trap, 4 ps
-     - 179.0
-     - 4.95
+     - 122.6
+     - 4.31
      - 0.006
    * - chain, trap, 6 ps
-     - 135.0
-     - 3.73
-     - 0.096
+     - 92.4
+     - 3.25
+     - 0.104
+
+The benches run trap at a 4 ps step for dnl and quadrature, which need
+0.05 LSB, and at a 6 ps step for chain, settling, power and startup, which
+need 0.15 LSB. A chain run at 6.5 ps read 0.138 LSB and one at 7 ps
+0.171 LSB on the sources of commit 9f313f5 (2026-12-21 at 03:14), so 6 ps is
+kept. The error of a larger step is a delay common to every edge (its spread
+over the six slots was 0.009 LSB at 6 ps and 0.015 LSB at 7 ps), which the
+phase-error and DNL figures remove with their mean, but the step is chosen on
+the crossings themselves. Gear at 6 and 8 ps with a higher maximum order
+read 0.53 and 0.98 LSB on a held code. Every bench runs at reltol 1e-3,
+which took 14% fewer iterations than 1e-4 at the same crossings (0.0035
+against 0.0036 LSB on a held code). The solver options KLU and bypass did
+not change the rate. A profile of a held run gave 65% of the time to the
+PSP model's evaluation with its mathematics library calls, so the rate
+follows the number of MOS devices. The divider's trim was reworked with that
+in mind, which took the divider from 92 to 33 devices.
+
+The benches with the logic keep trtol at 7, because ngspice lowers it for a
+circuit with XSPICE devices (failure note "xspice_trtol").
 
 2. Length of a held-code run
 ============================
 
 A held code's phase is the mean of its rising edges in the last 0.8 ns of its
-run. At tt, code 16 and trap at 4 ps, a 3 ns run read 0.253 LSB from an 8 ns
-run and a 4.6 ns run 0.027 LSB (held runs of ``scripts/accuracy.py``'s deck,
-2026-12-20 at 23:14, commit 2b8b8d9). The output settles from its operating
-point with a time constant of about 0.6 ns, set by the self-biased CMOS stage
-of the buffer while the last limiting stage is settled after 2 ns. The dnl and
-quadrature benches therefore run 4.6 ns a code. The dnl bench runs its 33 codes
-in three ngspice processes side by side, because one process took 13 minutes
-at tt on a shared machine, close to the 15-minute limit of a run.
+run. In the 8 ns held run above (trap at 4 ps), the window ending at 3.0, 3.5,
+4.0, 4.5, 5 and 6 ns read +0.042, +0.055, +0.052, +0.047, +0.041 and
++0.023 LSB from the window ending at 8 ns. The remaining drift comes from the
+interpolator's unit-tail line, which recovers over several nanoseconds after
+the carrier starts. Before the buffer's tail line was reworked (note
+"buffer_tail_line") a 3 ns run read -0.259 LSB at tt and +0.219 LSB at
+ss_cold, and at ss_cold the carrier's first lobe still holds the limiters
+until about 1.2 ns, so that a 3 ns run reads +0.576 LSB there and a 3.5 ns
+run +0.036 LSB (``benches/blocks/buf_hold.sp``, tag ``_b2``). The dnl and
+quadrature benches run 3.5 ns a code, and the dnl bench runs its 33 codes
+in one ngspice process.
 
 3. Benches and CI
 =================

@@ -19,6 +19,18 @@ CANCEL = dict(w=10.0, l=0.13, ng=2)
 TAIL   = dict(w=4.0,  l=1.25, ng=1)
 SWITCH = dict(w=1.0,  l=0.13, ng=1)
 
+# Unit-tail line. The tails' drains step when the carrier starts and their
+# gate-drain capacitance kicks the gate line, which four units on ib took about
+# 4.5 ns to restore. The tails therefore sit on tail_bias, held by 24 units fed
+# with six times ib. The copy pair is cascoded because at 1.25 um its ratio
+# moves by about 35 % per volt of drain.
+LINE_UNITS   = 24
+LINE_INPUT   = dict(w=4.0 * 4,          l=1.25, ng=4)
+LINE_CASCODE = dict(w=32.0 * 4,         l=1.0,  ng=4)
+LINE_PDIODE  = dict(w=3.0 * 4,          l=1.0,  ng=4)
+LINE_PMIRROR = dict(w=3.0 * LINE_UNITS, l=1.0,  ng=LINE_UNITS)
+LINE_DIODE   = dict(w=4.0 * LINE_UNITS, l=1.25, ng=LINE_UNITS)
+
 # Pair drivers, tail fingers of 8u/1u at 25 uA
 DRIVE_REF  = dict(w=8.0,   l=1.0,  ng=1)
 DRIVE_PAIR = dict(w=8.0,   l=0.13, ng=4)
@@ -30,9 +42,9 @@ MIM_W, MIM_L   = 8.0, 8.0      # about 97 fF to vdd
 
 # Estimated wire loads (fF)
 SOURCE_WIRE = 4                # each pair's source node
-WIRE = {"cw_outp": ("outp", 15), "cw_outn": ("outn", 15), "cw_tail": ("ib",  50),
+WIRE = {"cw_outp": ("outp", 15), "cw_outn": ("outn", 15), "cw_tail": ("tail_bias", 50),
         "cw_gap":  ("gap",  5),  "cw_gan":  ("gan",  5),  "cw_gbp":  ("gbp", 5),
-        "cw_gbn":  ("gbn",  5)}
+        "cw_gbn":  ("gbn",  5),  "cw_mirror": ("mirror_gate", 5)}
 
 
 def junctions(w, ng):
@@ -162,10 +174,21 @@ def main():
     sheet.mos(1000, -750, "MCB1", "nmos", CANCEL, "outp", "gbp", "outp", "vss")
     sheet.mos(1300, -750, "MCB2", "nmos", CANCEL, "outn", "gbn", "outn", "vss")
 
-    # Bias diode, four units in parallel
-    for k in range(4):
-        sheet.mos(1600 + 300 * k, -750, f"MD{k + 1}", "nmos", TAIL, "ib", "ib", "vss", "vss",
-                  "Unit geometry, so 62.5 uA sets 15.625 uA per unit." if k == 0 else None)
+    # Unit-tail line
+    sheet.mos(1600, -750, "MLI", "nmos", LINE_INPUT, "input_mid", "ib", "vss", "vss",
+              "Four units take the 62 uA from ib.")
+    sheet.mos(1900, -750, "MLIC", "nmos", LINE_CASCODE, "ib", "ib", "input_mid", "vss",
+              "Wide cascode, so MLI keeps about 0.18 V of drain.")
+    sheet.mos(2200, -750, "MLC", "nmos", LINE_INPUT, "copy_mid", "ib", "vss", "vss",
+              "Copy of MLI into the PMOS diode.")
+    sheet.mos(2500, -750, "MLCC", "nmos", LINE_CASCODE, "mirror_gate", "ib", "copy_mid", "vss",
+              "As MLIC, so copy_mid follows input_mid.")
+    sheet.mos(2800, -750, "MLP", "pmos", LINE_PDIODE, "mirror_gate", "mirror_gate", "vdd", "vdd",
+              "3u fingers put mirror_gate about 0.1 V above the line at tt.")
+    sheet.mos(3100, -750, "MLM", "pmos", LINE_PMIRROR, "tail_bias", "mirror_gate", "vdd", "vdd",
+              f"{LINE_UNITS // 4} times MLP, about {LINE_UNITS * 15.6:.0f} uA into MLD.")
+    sheet.mos(3400, -750, "MLD", "nmos", LINE_DIODE, "tail_bias", "tail_bias", "vss", "vss",
+              f"{LINE_UNITS} units at the tails' density, line time constant about 0.9 ns.")
 
     # Unit cells
     for j in range(UNITS):
@@ -173,7 +196,7 @@ def main():
         y = -500 + 500 * (j // COLUMNS)
         first = j == 0
         drain = f"tail{j}"
-        sheet.mos(x, y, f"MT{j}", "nmos", TAIL, drain, "ib", "vss", "vss",
+        sheet.mos(x, y, f"MT{j}", "nmos", TAIL, drain, "tail_bias", "vss", "vss",
                   "5 um2 for 2% current sigma." if first else None)
         group = j // GROUP
         sheet.mos(x + 200, y - 100, f"MSA{j}", "nmos", SWITCH, f"sa{group}", f"tb{j}", drain, "vss",

@@ -28,7 +28,8 @@ vtrim1 trim1 0 {vdd*bit(trim,1)}
 vtrim2 trim2 0 {vdd*bit(trim,2)}
 
 .save v(out) v(xdut.qp) v(xdut.qn) v(xdut.sum_p) v(xdut.sum_n)
-+ v(xdut.ib_unit) v(xdut.xinterp.tail_bias) v(xdut.xinterp.tail0) v(xdut.xinterp.tail63)
++ v(xdut.ib_unit) v(xdut.xinterp.mirror_gate) v(xdut.xinterp.tail_bias)
++ v(xdut.xinterp.tail0) v(xdut.xinterp.tail63) v(xdut.ib_drv) i(vvdd)
 .tran 2p {stop} 0 4p
 
 * A held-code run of any length up to the stop time is the start of this one,
@@ -92,9 +93,15 @@ let error_4_lsb   = offset[2]/lsb
 let error_5_lsb   = offset[3]/lsb
 print phase_ps error_3_lsb error_3p5_lsb error_4_lsb error_5_lsb
 
+* Supply current over the last nanosecond
+let last_start = window_stop - 1n
+meas tran supply_current avg i(vvdd) from=$&last_start to=$&window_stop
+let supply_ma = -1e3*supply_current
+print supply_ma
+
 set wr_singlescale
 set wr_vecnames
-wrdata hold.txt v(out) v(xdut.qp) v(xdut.qn) v(xdut.sum_p) v(xdut.sum_n) v(xdut.ib_unit) v(xdut.xinterp.tail_bias) v(xdut.xinterp.tail0) v(xdut.xinterp.tail63)
+wrdata hold.txt v(out) v(xdut.qp) v(xdut.qn) v(xdut.sum_p) v(xdut.sum_n) v(xdut.ib_unit) v(xdut.xinterp.mirror_gate) v(xdut.xinterp.tail_bias) v(xdut.xinterp.tail0) v(xdut.xinterp.tail63) v(xdut.ib_drv)
 quit
 .endc
 .end
