@@ -193,6 +193,43 @@ specification's 1.0 mA budget is the drivers, which are needed because the
 divider's 0.6 mA latches cannot switch the pairs fully on their own (the first
 chain gave 0.15 V at the pair gates).
 
+The 64 unit tails were then given a line of their own, held by a diode of 24
+units at the tails' geometry and fed six times ib_unit through a cascoded copy
+and a PMOS mirror, because the carrier's start kicked the shared gate line
+and the four-unit diode took about 4.5 ns to restore it (note
+"interp_tail_line"). The table below gives ``benches/blocks/interp_hold.sp``
+(code 16, tags ``_before`` and ``_final``, 2026-12-21, trap, reltol 1e-3,
+4 ps): the phase in the 0.8 ns window ending at 3, 3.5 and 4 ns less that of
+the window ending at 8 ns, and the line's recovery time constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, design
+     - 3 / 3.5 / 4 ns (LSB)
+     - Line time constant (ns)
+   * - tt, four-unit diode
+     - +0.042 / +0.055 / +0.052
+     - 4.47
+   * - tt, fed line
+     - -0.015 / +0.012 / +0.016
+     - 0.86
+   * - ss_cold, four-unit diode
+     - +0.576 / +0.036 / +0.005
+     - 4.32
+   * - ss_cold, fed line
+     - +0.534 / -0.003 / -0.024
+     - 0.84
+
+The 3 ns figure at ss_cold is the buffer's slow start (section 4). The unit
+current moved by +0.66, -0.90, -0.75 and +1.84 % at tt, ss_cold, ss_hot and
+ff_cold (``benches/blocks/interp_line.sp``), and the line costs 443 uA more
+at tt, so the interpolator now draws about 2.8 mA there. At tt the held
+phases of codes 0, 8, 16, 24 and 32 at 8 ns moved by 0.07 to 0.16 ps, and the
+steps from code 0 by at most 0.029 LSB. What remains of the drift at 3.5 ns
+(up to +0.038 LSB at code 0) comes from the driver tail line ib_drv, which
+recovers with a time constant of about 10 ns.
+
 4. Buffer
 =========
 
@@ -289,15 +326,19 @@ Before the change the held code read -0.259 / -0.105 LSB at tt and
 +0.219 / -0.173 LSB at ss_cold (tag ``_r3``). At ss_cold the carrier's first
 lobe holds the limiters on one side until about 1.2 ns, so a 3 ns run is too
 short there, and the held-code benches run 3.5 ns. At tt the rest of the
-error comes from the unit-tail line of the interpolator, which recovers over
-several nanoseconds. The step still misses 0.1 LSB at ss_cold, by 0.01 LSB.
+error came from the unit-tail line of the interpolator (section 3). The step
+still misses 0.1 LSB at ss_cold, by 0.01 LSB.
 
 5. Bias and headroom
 ====================
 
-After a supply ramp from 0 V in 10 ns, the unit-tail line is within 1 % of its
-final voltage 25.8 ns after vdd passes 90 % at ss_cold and 33.2 ns at tt
-(``benches/blocks/bias_tb.sp``). The operating points at ss_cold leave every
+After a supply ramp from 0 V in 10 ns, the unit-tail line was within 1 % of
+its final voltage 25.8 ns after vdd passes 90 % at ss_cold and 33.2 ns at tt
+(``benches/blocks/bias_tb.sp``, which loads ib_unit with four unit diodes and
+3 pF, the interpolator of before its fed line). With the fed line the whole
+IP holds its phase from 43.2, 41.6, 43.6 and 40.4 ns after the start of the
+ramp at tt, ss_cold, ss_hot and ff_cold (``benches/blocks/div2_ramp.sp``, tag
+``_unitline``), where the line follows the bias cell's settling. The operating points at ss_cold leave every
 stack in saturation at rest except the following, each within 20 mV of its
 knee or below it.
 

@@ -5,17 +5,16 @@ ingrot simulation rate
 1. Integration settings
 =======================
 
-The whole IP (353 MOS devices at commit e4bec13: 239 in the interpolator
+The whole IP (356 MOS devices at commit 3a76938: 242 in the interpolator
 with its drivers, 42 in the buffer, 33 in the divider, 32 in the selector and
 7 in the bias) was run at tt with the benches' settings and each run was
 compared with a gear run at a 2 ps maximum step and reltol 1e-4
-(``scripts/accuracy.py``, 2026-12-21 at 03:39, sources of commit e4bec13
-before its held-run length was set, three ngspice processes side by side
-while one chain run shared the machine). A held run is code 16 from its own
-operating point with static register outputs, as the dnl and quadrature
-benches run it. A chain run is the first six slots of chain segment 0
-(24.2 ns) with the logic in the loop. The difference is the largest change of
-a measured phase.
+(``scripts/accuracy.py``, 2026-12-21 at 04:27, commit 3a76938, three ngspice
+processes side by side while one more simulation shared the machine). A held
+run is code 16 from its own operating point with static register outputs, as
+the dnl and quadrature benches run it. A chain run is the first six slots of
+chain segment 0 (28.5 ns) with the logic in the loop. The difference is the
+largest change of a measured phase.
 
 .. list-table::
    :header-rows: 1
@@ -25,21 +24,24 @@ a measured phase.
      - Rate (s/ns, loading included)
      - Difference from gear, 2 ps (LSB)
    * - held, trap, 4 ps
-     - 15.7
-     - 4.49
+     - 12.3
+     - 3.50
      - 0.003
    * - held, trap, 6 ps
-     - 12.1
-     - 3.47
+     - 13.1
+     - 3.73
      - 0.096
    * - chain, trap, 4 ps
-     - 122.6
-     - 4.31
+     - 123.4
+     - 4.34
      - 0.006
    * - chain, trap, 6 ps
-     - 92.4
-     - 3.25
+     - 89.4
+     - 3.14
      - 0.104
+
+In the same run a held code of 3.5 ns read 0.011 LSB from one of 8 ns (trap
+at 4 ps), within the 0.05 LSB that the held-code benches need.
 
 The benches run trap at a 4 ps step for dnl and quadrature, which need
 0.05 LSB, and at a 6 ps step for chain, settling, power and startup, which
@@ -64,17 +66,15 @@ circuit with XSPICE devices (failure note "xspice_trtol").
 ============================
 
 A held code's phase is the mean of its rising edges in the last 0.8 ns of its
-run. In the 8 ns held run above (trap at 4 ps), the window ending at 3.0, 3.5,
-4.0, 4.5, 5 and 6 ns read +0.042, +0.055, +0.052, +0.047, +0.041 and
-+0.023 LSB from the window ending at 8 ns. The remaining drift comes from the
-interpolator's unit-tail line, which recovers over several nanoseconds after
-the carrier starts. Before the buffer's tail line was reworked (note
-"buffer_tail_line") a 3 ns run read -0.259 LSB at tt and +0.219 LSB at
-ss_cold, and at ss_cold the carrier's first lobe still holds the limiters
-until about 1.2 ns, so that a 3 ns run reads +0.576 LSB there and a 3.5 ns
-run +0.036 LSB (``benches/blocks/buf_hold.sp``, tag ``_b2``). The dnl and
-quadrature benches run 3.5 ns a code, and the dnl bench runs its 33 codes
-in one ngspice process.
+run. At tt, code 16, trap at 4 ps, the window ending at 3, 3.5 and 4 ns read
+-0.015, +0.012 and +0.016 LSB from the window ending at 8 ns, and at ss_cold
++0.534, -0.003 and -0.024 LSB (``benches/blocks/interp_hold.sp``, tag
+``_final``, after the buffer's and the interpolator's tail lines were given
+diodes of their own, notes "buffer_tail_line" and "interp_tail_line"). At
+ss_cold the carrier's first lobe holds the limiters until about 1.2 ns, so a
+3 ns run is too short there. The dnl and quadrature benches run 3.5 ns a
+code, and the dnl bench runs its 33 codes in one ngspice process. The check
+of ``scripts/accuracy.py`` for that length is in section 1.
 
 3. Benches and CI
 =================
