@@ -81,17 +81,17 @@ of ``scripts/accuracy.py`` for that length is in section 1.
 
 Every deck's control block ends with ``quit``, because ngspice in batch mode
 otherwise runs the analysis again after the control block (failure note
-"batch_rerun"); the rates measured on the first chain through ``signoff sim``
-were twice the real ones for that reason.
+"batch_rerun"). Every run of a bench is one ngspice process with one thread,
+so a bench never holds more cores than signoff gives it. The chain, settling
+and power sequences clear the logic's reset synchronizer with two update
+edges 0.2 ns apart and sample their first code at 0.5 ns, which took 7.7 ns
+off each of their runs.
 
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit dbbf653 on a clean clone with an empty HOME
-(2026-12-20, started at 00:28, this machine's 8 cores), read from its run
+whole ``.ci/run`` of commit fb5bbcd on a clean clone with an empty HOME
+(2026-12-21, started at 04:28, this machine's eight cores), read from its run
 folders by ``scripts/core_minutes.py``. A core-minute here is a minute of one
-ngspice process's wall time. The dnl bench then ran three processes a run, so
-up to sixteen processes shared the eight cores while it ran, and the figures
-of the runs that overlapped it are stretched by up to a factor of two. The
-faults row was read before its runs had finished.
+ngspice process's wall time, with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -102,40 +102,56 @@ faults row was read before its runs had finished.
      - Longest run (min)
    * - chain
      - 16
-     - 172.3
-     - 15.0 (ff_cold segment 3, stopped at its limit)
-   * - dnl
-     - 4
-     - 132.9
-     - 11.7
+     - 103.3
+     - 7.2
    * - quadrature
      - 16
-     - 118.8
-     - 9.6
-   * - settling
+     - 52.7
+     - 3.5
+   * - dnl
      - 4
-     - 29.6
-     - 8.2
+     - 34.7
+     - 9.2
    * - startup
      - 4
-     - 26.9
-     - 7.1
+     - 17.6
+     - 4.5
+   * - settling
+     - 4
+     - 16.0
+     - 4.1
    * - power
      - 1
-     - 3.0
-     - 3.0
-   * - Total without the faults
+     - 1.5
+     - 1.5
+   * - planted fault (settling at four corners)
+     - 4
+     - 16.1
+     - 4.2
+   * - Total
      - 49
-     - 483.5
+     - 241.7
      -
 
-The spec check took 3191 s, which is 425 core-minutes of the machine. Both
-figures are over the cap of 360 core-minutes, and one chain run reached the
-15-minute limit, so the run table is not met yet and is listed in
-``signoff/pending``. The chain runs took 9.0 to 9.6 minutes with eight of
-them side by side and nothing else, and the ff_cold runs 14.3 to 15.0 minutes
-while the dnl runs overlapped them. The chain bench no longer writes the
-waveforms of its inner nodes, because the ff_cold run was stopped while it
-wrote its files (those nodes are saved for a run read by eye with
-``scripts/plot_waves.py``). The largest remaining costs are the 33 held codes of 4.6 ns in dnl and
-the twelve in each quadrature sample.
+The spec check took 1794 s and the faults 252 s, and the whole ``.ci/run``
+34.7 minutes. The total is under the plan's cap of 360 core-minutes, with no
+run over 15 minutes, but over the 200 core-minutes that the project aims at,
+so that a machine of two cores would need about two hours for the sign-off
+alone. The run table is therefore listed in ``signoff/pending``. The previous
+whole run (commit dbbf653) took 483.5 core-minutes by the same count. The
+changes since then, in the order they were made and measured, are these:
+
+- reltol 1e-3 in place of 1e-4, and a study of the step, which kept 4 and
+  6 ps (section 1);
+- the divider's trim rebuilt as current steering (92 to 33 MOS devices), which
+  also lets the IP start at the slow corners;
+- held codes of 3.5 ns in place of 4.6 ns after the buffer's and the
+  interpolator's tail lines were given diodes of their own, one process for
+  the dnl bench, the quick reset edges, and a quadrature sample that reuses
+  its trim code 3 or 4 runs when it chooses one of them.
+
+The chain's 16 runs are now 43 % of the total. Each takes about 6.5 minutes
+for 132 ns at a 6 ps step, and its rate follows the number of MOS devices,
+of which the 64 units take 192. Every quadrature sample of this run chose
+trim code 0 or 7, so each ran twelve held codes. A sample within the trim
+range would run eight to twelve.

@@ -23,27 +23,29 @@ the filtered sum into a rail-to-rail edge.
 
 The whole chain runs on transistors with the logic in the loop and holds its
 phase at every locked corner. The table below gives what the run of `.ci/run`
-on a clean clone of commit dbbf653 (2026-12-20, started at 00:28) measured,
-on the schematics with estimated wire loads, read from its run folders.
-Every unmet row is listed with its reason in `signoff/pending`, and the
-design failures met on the way are described in `doc/failures/`.
+on a clean clone of commit fb5bbcd (2026-12-21, started at 04:28, 34.7
+minutes on eight cores) measured, on the schematics with estimated wire
+loads. Its verdict was SIGNOFF OPEN for both configurations. Every unmet row
+is listed with its reason in `signoff/pending`, and the design failures met on
+the way are described in `doc/failures/`.
 
-| Row | Limit | Figure (schematic, run of dbbf653) | Status |
+| Row | Limit | Figure (schematic, run of fb5bbcd) | Status |
 |---|---|---|---|
-| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.689, 0.705, 0.883 and 0.722 LSB in segments 0 to 3 | met |
-| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.973 LSB at ss_cold, 0.928 at ss_hot, 0.756 at ff_cold (segments 0 to 2); ff_cold segment 3 ran out of its 15 minutes on the loaded machine | met where measured |
-| swing: output swing into 50 fF | at least 80 % | 105.4 to 110.4 % | met where measured, as above |
-| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.496 (tt), 0.504 (ss_cold), 0.506 (ss_hot), 0.495 (ff_cold) | met on the schematic; the extracted core is not drawn yet |
+| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.746, 0.670, 0.750 and 0.656 LSB in segments 0 to 3 | met |
+| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.750 LSB at tt, 0.784 at ss_cold, 0.725 at ss_hot, 0.703 at ff_cold | met |
+| swing: output swing into 50 fF | at least 80 % | 105.6 to 110.2 % | met |
+| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.494 (tt), 0.504 (ss_cold), 0.501 (ss_hot), 0.497 (ff_cold) | met on the schematic; the extracted core is not drawn yet |
 | dnl_stretch | at most 0.5 LSB | as above | missed at ss_cold and ss_hot (stretch, gates nothing) |
-| settling: six full-quadrant steps | at most 3.3 ns | 2.446 (tt), 2.863 (ss_cold), 3.007 (ss_hot), 1.967 (ff_cold) | met |
-| startup: supply ramp to the commanded phase | at most 100 ns | 37.1 ns (tt), 35.2 ns (ff_cold); at ss_cold and ss_hot the carrier had not started and held by the end of the 75 ns run | not met, listed |
-| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 7.0 to 45.7 degrees in 11 samples; 5 samples lose the carrier at a boundary code | not met, listed |
-| power at tt | at most 8 mW | 6.41 mW | met |
+| settling: six full-quadrant steps | at most 3.3 ns | 2.396 (tt), 3.056 (ss_cold), 3.011 (ss_hot), 1.949 (ff_cold) | met |
+| startup: supply ramp to the commanded phase | at most 100 ns | 45.7 (tt), 42.4 (ss_cold), 45.8 (ss_hot), 41.0 ns (ff_cold) | met |
+| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 8.2 to 79.5 degrees in 13 samples; 3 samples lose the carrier at code 64 | not met, listed |
+| power at tt | at most 8 mW | 7.09 mW | met |
 | inl, agreement, logic bench, reset test, flow, core_dnl | | not built yet | listed in `signoff/pending` |
 
-The planted fault (summing-node MIM drawn ten times too wide) was not caught as
-a failing figure: the faulty runs lost the carrier and ended in an error, which
-signoff does not count as a catch. It is listed in `signoff/pending`.
+The planted fault (summing-node MIM drawn ten times too wide) was caught: the
+faulty settling runs read 8 ns (the whole hold, carrier lost) at tt, ss_cold
+and ss_hot and 2.75 ns at ff_cold. The whole sign-off run took 241.7
+core-minutes, over the 200 that the project aims at (`doc/simulation_rate.rst`).
 
 ## Set-up and use
 
