@@ -37,13 +37,31 @@ build/rtl/ingrot_ctrl_cosim.so: rtl/ingrot_ctrl.sv benches/ingrot_ctrl_cosim.sv
 	@test -f build/rtl/cosim/ingrot_ctrl_cosim.so || { tail -30 build/rtl/cosim/vlnggen.log; exit 1; }
 	cp build/rtl/cosim/ingrot_ctrl_cosim.so $@
 
+# Drawn interpolator core
+KLAYOUT_PATH_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+layout: build/gds/ingrot_interp.gds
+
+build/gds/ingrot_interp.gds: layout/ingrot_interp.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) klayout -zz -r $< -rd out=$@
+
+# Magic's extraction through signoff, with dummies dropped and fingers merged
+.PHONY: extracted
+extracted: build/extracted/ingrot_interp_reduced.spice
+
+build/extracted/ingrot_interp_reduced.spice: build/gds/ingrot_interp.gds build/xschem/ingrot_interp.spice layout/reduce_netlist.py
+	signoff extract layout/extract.toml ingrot_interp
+	$(PYTHON) layout/reduce_netlist.py build/extracted/ingrot_interp.spice $@
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 .PHONY: test check demo
 
-test: netlist
+test: netlist extracted
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole. signoff exits 0 on PASS and
@@ -70,3 +88,8 @@ demo: netlist
 .PHONY: blocks
 blocks: netlist
 	$(PYTHON) scripts/block_checks.py
+
+# Each block's shortest testbench at the crossed corners, recorded in doc/crossed_corners.rst
+.PHONY: crossed
+crossed: netlist
+	$(PYTHON) scripts/crossed.py

@@ -127,6 +127,20 @@ def choose_trim(skew):
     return int(min(7, max(0, np.floor(3.5 - skew / TRIM_STEP_DEG + 0.5))))
 
 
+def agrees(skew, run_code):
+    """Whether the run's trim code matches the one the printed edges give.
+
+    The run chooses from its own copies of the edges and the log prints them
+    to seven digits, so a skew within about 0.005 degree of a decision
+    boundary may round to the code on either side of it.
+    """
+    code = choose_trim(skew)
+    if code == run_code:
+        return True
+    position = 3.5 - skew / TRIM_STEP_DEG + 0.5
+    return abs(code - run_code) == 1 and abs(position - round(position)) < 0.01
+
+
 def chosen_run(log):
     """Whether the four codes were run again at a chosen trim code other than 3 or 4."""
     match = re.search(r"(?m)^chosen_trim\s*=\s*(\S+)", log)
@@ -151,9 +165,10 @@ def figures(log):
         raise SystemExit(f"quadrature: no value for {', '.join(missing)}")
     steps = {trim: boundary_steps([values[f"edge_{trim}_{index}"] for index in range(4)]) for trim in ("3", "4", "chosen")}
     untrimmed = (steps["3"] + steps["4"]) / 2
-    chosen = choose_trim(skew_deg(untrimmed))
-    if chosen != int(values["chosen_trim"]):
-        raise SystemExit(f"quadrature: the run chose trim {values['chosen_trim']:g}, the measured steps give {chosen}")
+    chosen = int(values["chosen_trim"])
+    if not agrees(skew_deg(untrimmed), chosen):
+        raise SystemExit(f"quadrature: the run chose trim {chosen}, the measured steps give "
+                         f"{choose_trim(skew_deg(untrimmed))}")
     return {
         "trim_code": chosen,
         "untrimmed_skew_deg": skew_deg(untrimmed),

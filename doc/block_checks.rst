@@ -5,17 +5,16 @@ ingrot block checks
 1. Runs
 =======
 
-Every block was checked inside the whole IP, with the code lines held by
-static sources: the block before it drives it and the block after it loads it.
-The runs were made on 2026-12-20 with ``scripts/blocksim.py`` (one ngspice
-thread, gear, reltol 1e-4, 4 ps maximum step) while the blocks were reworked
-side by side. The divider, selector and interpolator netlists of commit
-2b8b8d9 are the ones that were measured, but the divider and interpolator runs
-had the buffer of before its rework as their load, the divider's runs at tt and
-its trim run at ss_cold had an earlier interpolator (drivers without grouped
-pairs), and the buffer runs had the final divider and interpolator. Each figure names its testbench, and its run
-folder is ``build/blocks/DECK-CORNER`` with the tag given. CI does not repeat
-these runs.
+Every block is checked inside the whole IP, with the code lines held by
+static sources: the block before it drives it and the block after it loads
+it. ``make blocks`` runs the block testbenches at the four locked corners on
+the present netlists, with the drawn interpolator core as its reduced
+extraction, and writes their figures into the sections 1.1 to 1.7 below. The sections after it keep the runs that
+shaped each block while it was reworked, each with its own date, commit and
+run folder (``build/blocks/DECK-CORNER`` with the tag given). CI does not
+repeat these runs.
+
+.. include:: block_figures.rst
 
 2. Divider and selector
 =======================

@@ -22,6 +22,12 @@ LIMITS = ROOT / "signoff" / "ingrot.limits.toml"
 # Block-bench corners beyond the locked ones
 EXTRA_CORNERS = {
     "ff_cold_rhigh": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "bcs", "hbt": "bcs"},
+    # Crossed corners, run outside CI by scripts/crossed.py
+    "ss_cold_1v32":  {"process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_hot_1v08":   {"process": "ff", "vdd": 1.08, "temp": 85,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_cold_bcs":   {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_hot_bcs":    {"process": "ss", "vdd": 1.08, "temp": 85,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_cold_wcs":   {"process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
 
 
@@ -58,12 +64,21 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, corner, params=(), tag="", seed=None):
+SCHEMATIC_CORE = "$ROOT/build/xschem/ingrot_interp.sub"
+EXTRACTED_CORE = "$ROOT/build/extracted/ingrot_interp_reduced.spice"
+
+
+def run(deck, corner, params=(), tag="", seed=None, extracted=False):
     deck = pathlib.Path(deck).resolve()
     folder = ROOT / "build" / "blocks" / f"{deck.stem}-{corner}{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    body = deck.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    text = deck.read_text()
+    if extracted:
+        if SCHEMATIC_CORE not in text:
+            raise SystemExit(f"blocksim: {deck.name} does not include {SCHEMATIC_CORE}")
+        text = text.replace(SCHEMATIC_CORE, EXTRACTED_CORE)
+    body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     text = [f"* {deck.name} at {corner}", header(corner, seed is not None)]
     if seed is not None:
         text.append(f".option seed={seed}")
@@ -85,8 +100,9 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed")
+    parser.add_argument("--extracted", action="store_true", help="the drawn core's reduced extraction in place of its schematic")
     args = parser.parse_args()
-    code, log, folder = run(args.deck, args.corner, args.param, args.tag, args.seed)
+    code, log, folder = run(args.deck, args.corner, args.param, args.tag, args.seed, args.extracted)
     sys.stdout.write(log)
     sys.exit(code)
 

@@ -80,3 +80,16 @@ def test_chosen_run_only_for_other_codes():
         quadrature.chosen_run("no choice here\n")
     with pytest.raises(SystemExit):
         quadrature.chosen_run("chosen_trim = three\n")
+
+
+def test_trim_choice_on_a_boundary_accepts_either_code():
+    # 3.5 - 0.5006/0.5 + 0.5 = 2.9988: code 2 by the printed edges, 3 by the run's own
+    assert quadrature.agrees(0.5006, 2)
+    assert quadrature.agrees(0.5006, 3)
+    assert not quadrature.agrees(0.5006, 4)
+
+
+def test_trim_choice_away_from_a_boundary_must_match():
+    assert quadrature.agrees(0.26, 3)
+    assert not quadrature.agrees(0.26, 2)
+    assert not quadrature.agrees(-0.26, 3)

@@ -48,13 +48,13 @@ C {lab_pin.sym} 920 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -260 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {MP3 16/1 ng=16
 buffer, 40 uA} 960 -280 0 0 0.2 0.2 {}
-C {xschem/sym/pmos4.sym} 1500 -60 0 0 {name=MP4 l=1u w=10u ng=10 m=1 as=2.06p ad=1.9p ps=15.2u pd=13.8u model=sg13_lv_pmos spiceprefix=X}
+C {xschem/sym/pmos4.sym} 1500 -60 0 0 {name=MP4 l=1u w=40u ng=40 m=1 as=7.9p ad=7.6p ps=57.8u pd=55.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -90 0 1 {name=l27 sig_type=std_logic lab=ib_drv}
 C {lab_pin.sym} 1480 -60 0 0 {name=l28 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -60 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {MP4 10/1 ng=10
-pair drivers, 25 uA} 1560 -80 0 0 0.2 0.2 {}
+T {MP4 40/1 ng=40
+pair drivers, 100 uA into two 16 um diode fingers} 1560 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=CG model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 1 {name=l25 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1200 -230 0 1 {name=l26 sig_type=std_logic lab=vss}

@@ -206,6 +206,11 @@ foreach code 0 1 2 3 4 5 6 7
     echo "ERROR: no quadrature at trim $code, the divider does not divide"
     quit 1
   end
+  meas tran ip_high max v(xdut.ip) from=2.1n to=2.9n
+  meas tran ip_low min v(xdut.ip) from=2.1n to=2.9n
+  let swing = ip_high - ip_low
+  echo "skew_$code = $&skew_deg"
+  echo "swing_$code = $&swing"
   set skew_$code = "$&skew_deg"
   set pair_skew_$code = "$&pair_skew_deg"
 end

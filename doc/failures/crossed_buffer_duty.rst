@@ -1,0 +1,37 @@
+=================================================
+Buffer duty cycle leaves 50 +- 5 % at ss_cold_bcs
+=================================================
+
+Symptom
+-------
+
+With the buffer netlist written at 06:52 on 2026-12-21, the output's duty
+cycle at codes 0, 16 and 32 is 55.4, 55.7 and 55.4 % at ss_cold_bcs over the
+last 2.4 ns of 10 ns runs (``build/blocks/buf_code-ss_cold_bcs_s3duty``),
+against 50 +- 5 %. The held codes of the crossed run read 55.2 to 55.7 % at
+ss_cold_bcs and 53.6 to 55.6 % at ss_hot_bcs in their last 0.8 ns. The same
+buffer gives 54.8 % at the locked ss_cold and 52.6 to 52.8 % at ss_hot
+(``buf_code-ss_cold_s3duty``, ``buf_code-ss_hot_s3duty``), where the block
+checks had recorded 52.2 to 52.4 % at ss_cold for an earlier buffer.
+
+Cause
+-----
+
+The error is made after the self-biased inverter. At code 16
+(``build/blocks/buf_probe-<corner>_s3``, a development copy of the held-code
+deck that saves the buffer's inner nodes) the last limiter is high for
+50.8 % of the period, the converter output ya crosses its own mean at
+51.6 % and z1 at 51.0 %, but the output is high for 54.8 % at ss_cold. z1
+swings only 0.08 to 0.99 V with 65 ps rising and 52 ps falling edges, so the
+threshold of the next inverter, which at slow MOS sits away from z1's mean,
+turns into duty error. The low resistors of ss_cold_bcs cut the limiter
+swing from 0.96 V to 0.82 V, z1 then swings 0.10 to 0.96 V, and the duty
+rises by another 0.9 %.
+
+Fix
+---
+
+Open, for the buffer. A full-swing, symmetric z1 (a stronger self-biased
+inverter, or its feedback taken after the second inverter so that the
+chain's own threshold is corrected) should remove most of the error at both
+ss corners. The locked ss_cold has only 0.2 % of margin left.

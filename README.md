@@ -56,6 +56,8 @@ from `requirements.txt`):
 ```
 make demo     # whole chain at typical, all 128 codes, and a plot of phase against code
 make check    # tests, then signoff run on each configuration in signoff/ (CI calls this)
+make blocks   # block testbenches at the four corners, into the block figures (not in CI)
+make crossed  # block testbenches at the crossed corners, into doc/crossed_corners.rst (not in CI)
 ```
 
 `signoff` is a tool that this project needs and does not contain. It judges the
@@ -69,7 +71,8 @@ one bench at one corner.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics of the five blocks, their generators and MOS symbols |
+| `xschem/` | leaf schematics of the five blocks, the generators of three of them and MOS symbols |
+| `layout/` | drawing script of the interpolator core, its picture, and the extraction's configuration and reduction |
 | `netlist/` | `ingrot_top.spice`, the analog top level |
 | `rtl/` | `ingrot_ctrl.sv`, decoder and retiming register |
 | `benches/` | transistor testbenches, their stimulus and measurement scripts |
@@ -77,4 +80,4 @@ one bench at one corner.
 | `signoff/` | sign-off configuration, locked limits copy and the pending list |
 | `scripts/` | block-bench runner, block checks, integration accuracy, plots and core-minutes |
 | `tests/` | unit tests of the measurements, logic and stimulus |
-| `doc/` | design review, simulation rate, block checks and failure notes |
+| `doc/` | design review, simulation rate, block checks and figures, layout, crossed corners and failure notes |
