@@ -9,7 +9,11 @@ Every block is checked inside the whole IP, with the code lines held by
 static sources: the block before it drives it and the block after it loads
 it. ``make blocks`` runs the block testbenches at the four locked corners on
 the present netlists, with the drawn interpolator core as its reduced
-extraction, and writes their figures into the sections 1.1 to 1.7 below. The sections after it keep the runs that
+extraction, and writes their figures into the sections 1.1 to 1.7 below. Their runs were
+made on 2026-12-21 between 08:31 and 08:45 on the sources that were then
+committed as e623a73. The third harmonic at the first limiting stage's input
+stays at or below 0.6 % at every corner and count, against the plan's 3 %,
+and the trim step is 0.485 to 0.546 degree and monotonic at every corner. The sections after it keep the runs that
 shaped each block while it was reworked, each with its own date, commit and
 run folder (``build/blocks/DECK-CORNER`` with the tag given). CI does not
 repeat these runs.

@@ -87,9 +87,15 @@ and power sequences clear the logic's reset synchronizer with two update
 edges 0.2 ns apart and sample their first code at 0.5 ns, which took 7.7 ns
 off each of their runs.
 
+The drawn interpolator core runs in every bench as its reduced extraction
+(242 MOS devices and 1799 fF of wiring, note "The extracted core ran 1.7 times
+slower than its schematic"). A held code of 3.5 ns at tt took 22.4 s with it
+against 17.6 s on the schematic and 30.2 s with Magic's own netlist of the
+first cut (462 devices) (``build/blocks/hold_*-tt_speed``, 2026-12-21).
+
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit fb5bbcd on a clean clone with an empty HOME
-(2026-12-21, started at 04:28, this machine's eight cores), read from its run
+whole ``.ci/run`` of commit e623a73 on a clean clone with an empty HOME
+(2026-12-21, started at 08:56, this machine's eight cores), read from its run
 folders by ``scripts/core_minutes.py``. A core-minute here is a minute of one
 ngspice process's wall time, with eight runs side by side.
 
@@ -102,44 +108,53 @@ ngspice process's wall time, with eight runs side by side.
      - Longest run (min)
    * - chain
      - 16
-     - 103.3
-     - 7.2
+     - 108.5
+     - 7.8
    * - quadrature
      - 16
-     - 52.7
+     - 53.5
      - 3.5
    * - dnl
      - 4
-     - 34.7
-     - 9.2
-   * - startup
-     - 4
-     - 17.6
-     - 4.5
+     - 34.6
+     - 8.8
    * - settling
      - 4
-     - 16.0
+     - 15.8
      - 4.1
+   * - startup
+     - 4
+     - 15.0
+     - 3.9
    * - power
      - 1
-     - 1.5
-     - 1.5
-   * - planted fault (settling at four corners)
+     - 1.4
+     - 1.4
+   * - planted circuit fault (settling at four corners)
      - 4
-     - 16.1
-     - 4.2
+     - 10.5
+     - 2.7
+   * - core (drawn core's own configuration)
+     - 4
+     - 17.0
+     - 4.6
    * - Total
-     - 49
-     - 241.7
+     - 53
+     - 256.3
      -
 
-The spec check took 1794 s and the faults 252 s, and the whole ``.ci/run``
-34.7 minutes. The total is under the plan's cap of 360 core-minutes, with no
-run over 15 minutes, but over the 200 core-minutes that the project aims at,
-so that a machine of two cores would need about two hours for the sign-off
-alone. The run table is therefore listed in ``signoff/pending``. The previous
-whole run (commit dbbf653) took 483.5 core-minutes by the same count. The
-changes since then, in the order they were made and measured, are these:
+The spec check of the whole IP took 1812 s and its fault 166 s, the drawn
+core's configuration 278 s for its four core runs (its layout fault is caught
+by LVS in 8 s, with no simulation), and the whole ``.ci/run`` 38.7 minutes.
+The total is under the plan's cap of 360 core-minutes, with no run over
+15 minutes, but over the 200 core-minutes that the project aims at, so that a
+machine of two cores would need about two hours and ten minutes for the
+sign-off alone. The run table therefore stays in ``signoff/pending``. The run
+of commit fb5bbcd, on the schematics, took 241.7 core-minutes by the same
+count; the reduced extraction and the core bench added 14.6.
+
+The earlier whole run (commit dbbf653) took 483.5 core-minutes. The changes
+that brought it down, in the order they were made and measured, are these:
 
 - reltol 1e-3 in place of 1e-4, and a study of the step, which kept 4 and
   6 ps (section 1);
@@ -148,9 +163,10 @@ changes since then, in the order they were made and measured, are these:
 - held codes of 3.5 ns in place of 4.6 ns after the buffer's and the
   interpolator's tail lines were given diodes of their own, one process for
   the dnl bench, the quick reset edges, and a quadrature sample that reuses
-  its trim code 3 or 4 runs when it chooses one of them.
+  its trim code 3 or 4 runs when it chooses one of them;
+- the drawn core's extraction reduced to one instance per device.
 
-The chain's 16 runs are now 43 % of the total. Each takes about 6.5 minutes
+The chain's 16 runs are 42 % of the total. Each takes about 6.8 minutes
 for 132 ns at a 6 ps step, and its rate follows the number of MOS devices,
 of which the 64 units take 192. Every quadrature sample of this run chose
 trim code 0 or 7, so each ran twelve held codes. A sample within the trim

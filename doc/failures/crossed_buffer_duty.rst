@@ -5,6 +5,14 @@ Buffer duty cycle leaves 50 +- 5 % at ss_cold_bcs
 Symptom
 -------
 
+In the crossed run of 08:30 on the netlists of commit e623a73, whose buffer
+has DC-coupled linear stages, the held codes read 54.5 to 55.5 % at
+ss_cold_bcs and 54.4 to 58.4 % at ss_hot_bcs in the last 0.8 ns of their
+3.5 ns runs (``build/blocks/ip_held-<corner>_crossed``). The probes below
+were made earlier, on a buffer whose linear stages passed no DC (note
+"Quadrature error: the buffer amplified the summing node's DC"), which was
+not kept, so the figures that follow belong to that buffer.
+
 With the buffer netlist written at 06:52 on 2026-12-21, the output's duty
 cycle at codes 0, 16 and 32 is 55.4, 55.7 and 55.4 % at ss_cold_bcs over the
 last 2.4 ns of 10 ns runs (``build/blocks/buf_code-ss_cold_bcs_s3duty``),

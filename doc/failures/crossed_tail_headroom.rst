@@ -6,9 +6,10 @@ Symptom
 -------
 
 With 32 units on each pair, the lowest drain voltage of the unit tails over
-a carrier period is 0.168 V against a Vdsat of 0.210 V at ss_hot_bcs, and
-the driver tails reach 0.183 V against 0.192 V
-(``build/blocks/interp_tb-ss_hot_bcs_crossed``). The locked ss_hot corner is
+a carrier period is 0.165 V against a Vdsat of 0.210 V at ss_hot_bcs, and
+the driver tails reach 0.181 V against 0.192 V
+(``build/blocks/interp_tb-ss_hot_bcs_crossed``, crossed run of 08:30 on the
+netlists of commit e623a73; an earlier run at 07:10 read 0.168 and 0.183 V). The locked ss_hot corner is
 worse: 0.147 V against 0.210 V for the unit tails and 0.160 V against
 0.191 V for the driver tails (``build/blocks/interp_tb-ss_hot_check``). The
 block checks recorded only ss_cold, where the unit tails reach 0.124 V

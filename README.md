@@ -21,36 +21,46 @@ the filtered sum into a rail-to-rail edge.
 
 ## Results
 
-The whole chain runs on transistors with the logic in the loop and holds its
-phase at every locked corner. The table below gives what the run of `.ci/run`
-on a clean clone of commit fb5bbcd (2026-12-21, started at 04:28, 34.7
-minutes on eight cores) measured, on the schematics with estimated wire
-loads. Its verdict was SIGNOFF OPEN for both configurations. Every unmet row
-is listed with its reason in `signoff/pending`, and the design failures met on
-the way are described in `doc/failures/`.
+The whole chain runs on transistors with the logic in the loop. The
+interpolator core is drawn (`layout/ingrot_interp.py`), passes the kit's DRC
+and LVS, and runs in every bench as its extraction, reduced to one instance
+per device; the divider, selector, buffer and bias run as schematics with
+estimated wire loads. The table below gives what the run of `.ci/run` on a
+clean clone of commit e623a73 (2026-12-21, started at 08:56, 38.7 minutes on
+eight cores) measured. Its verdicts were SIGNOFF PASS for the drawn core's own
+configuration and SIGNOFF FAIL for the whole IP, because the function row at
+ss_cold had not yet been listed; it is listed now, with every other unmet row,
+in `signoff/pending`. The design failures met on the way are described in
+`doc/failures/`.
 
-| Row | Limit | Figure (schematic, run of fb5bbcd) | Status |
+| Row | Limit | Figure (run of e623a73; core extracted, rest schematic) | Status |
 |---|---|---|---|
-| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.746, 0.670, 0.750 and 0.656 LSB in segments 0 to 3 | met |
-| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.750 LSB at tt, 0.784 at ss_cold, 0.725 at ss_hot, 0.703 at ff_cold | met |
-| swing: output swing into 50 fF | at least 80 % | 105.6 to 110.2 % | met |
-| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.494 (tt), 0.504 (ss_cold), 0.501 (ss_hot), 0.497 (ff_cold) | met on the schematic; the extracted core is not drawn yet |
-| dnl_stretch | at most 0.5 LSB | as above | missed at ss_cold and ss_hot (stretch, gates nothing) |
-| settling: six full-quadrant steps | at most 3.3 ns | 2.396 (tt), 3.056 (ss_cold), 3.011 (ss_hot), 1.949 (ff_cold) | met |
-| startup: supply ramp to the commanded phase | at most 100 ns | 45.7 (tt), 42.4 (ss_cold), 45.8 (ss_hot), 41.0 ns (ff_cold) | met |
-| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 8.2 to 79.5 degrees in 13 samples; 3 samples lose the carrier at code 64 | not met, listed |
-| power at tt | at most 8 mW | 7.09 mW | met |
-| inl, agreement, logic bench, reset test, flow, core_dnl | | not built yet | listed in `signoff/pending` |
+| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.940, 0.729, 0.978 and 0.711 LSB in segments 0 to 3 | met |
+| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.978 LSB at tt, 1.847 at ss_cold, 1.390 at ss_hot, 0.817 at ff_cold | missed at ss_cold, listed |
+| swing: output swing into 50 fF | at least 80 % | 105.6 to 110.1 % | met |
+| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.540 (tt), 2.506 (ss_cold), 2.043 (ss_hot), 0.531 (ff_cold) | missed at the ss corners, listed |
+| settling: six full-quadrant steps | at most 3.3 ns | 2.595 (tt), 3.058 (ss_cold), 3.025 (ss_hot), 1.956 (ff_cold) | met |
+| startup: supply ramp to the commanded phase | at most 100 ns | 47.7 (tt), 46.8 (ss_cold), 49.2 (ss_hot), 43.0 ns (ff_cold) | met |
+| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 7.5 to 101.8 degrees in 14 samples; 2 samples lose the carrier | missed, listed |
+| power at tt | at most 8 mW | 7.21 mW | met |
+| core_dnl: drawn core alone, summing node | at most 0.8 LSB | 0.508 (tt), 0.551 (ss_cold), 0.619 (ss_hot), 0.544 (ff_cold) | met (extracted layout) |
+| inl, agreement, logic bench, reset test, flow | | not built yet | listed in `signoff/pending` |
 
-The planted fault (summing-node MIM drawn ten times too wide) was caught: the
-faulty settling runs read 8 ns (the whole hold, carrier lost) at tt, ss_cold
-and ss_hot and 2.75 ns at ff_cold. The whole sign-off run took 241.7
+The summing node of the drawn core holds its DNL at every corner, but at the
+slow corners its amplitude is lower than on the schematic and the DC-coupled
+limiting stages of the buffer turn that into a code-dependent delay, which
+the function and dnl rows see. The quadrature row fails because the buffer
+amplifies a code-dependent DC at the summing node; a buffer without DC gain
+brought it to 0.19 to 1.29 degrees but broke the held and settling rows at
+the slow corners, so it was not kept. The planted circuit fault (the buffer's
+line mirror drawn ten times too long) and the planted layout fault (one unit
+tail drawn 3.6 um wide) were both caught. The whole sign-off run took 256.3
 core-minutes, over the 200 that the project aims at (`doc/simulation_rate.rst`).
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice,
-xschem, Icarus, Verilator and `signoff` are part of the machine image; Python packages come
+xschem, KLayout, Magic, netgen, Icarus, Verilator and `signoff` are part of the machine image; Python packages come
 from `requirements.txt`):
 
 ```
