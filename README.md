@@ -55,7 +55,7 @@ brought it to 0.19 to 1.29 degrees but broke the held and settling rows at
 the slow corners, so it was not kept. The planted circuit fault (the buffer's
 line mirror drawn ten times too long) and the planted layout fault (one unit
 tail drawn 3.6 um wide) were both caught. The whole sign-off run took 256.3
-core-minutes, over the 200 that the project aims at (`doc/simulation_rate.rst`).
+core-minutes, over the 200 that the project aims at ("ingrot simulation rate", section 3).
 
 ## Set-up and use
 
@@ -67,7 +67,7 @@ from `requirements.txt`):
 make demo     # whole chain at typical, all 128 codes, and a plot of phase against code
 make check    # tests, then signoff run on each configuration in signoff/ (CI calls this)
 make blocks   # block testbenches at the four corners, into the block figures (not in CI)
-make crossed  # block testbenches at the crossed corners, into doc/crossed_corners.rst (not in CI)
+make crossed  # block testbenches at the crossed corners, into "ingrot crossed corners" (not in CI)
 ```
 
 `signoff` is a tool that this project needs and does not contain. It judges the
