@@ -94,64 +94,78 @@ against 17.6 s on the schematic and 30.2 s with Magic's own netlist of the
 first cut (462 devices) (``build/blocks/hold_*-tt_speed``, 2026-12-21).
 
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit e623a73 on a clean clone with an empty HOME
-(2026-12-21, started at 08:56, this machine's eight cores), read from its run
-folders by ``scripts/core_minutes.py``. A core-minute here is a minute of one
-ngspice process's wall time, with eight runs side by side.
+whole ``.ci/run`` of commit e9f0df8 on a clean clone with an empty HOME
+(2026-12-21, started at 09:36, 30.3 minutes on this machine's eight cores),
+read from its run folders by ``scripts/core_minutes.py``, beside the run of
+commit e623a73 (started at 08:56, 38.7 minutes). Both ran the same circuits
+and benches and printed the same figures, since e9f0df8 changed only documents
+and the pending list. A core-minute here is a minute of one ngspice process's
+wall time, with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-minutes
-     - Longest run (min)
+     - Core-minutes, e9f0df8
+     - Longest run (min), e9f0df8
+     - Core-minutes, e623a73
    * - chain
      - 16
+     - 93.2
+     - 6.1
      - 108.5
-     - 7.8
    * - quadrature
      - 16
+     - 36.1
+     - 2.7
      - 53.5
-     - 3.5
    * - dnl
      - 4
+     - 26.0
+     - 6.6
      - 34.6
-     - 8.8
    * - settling
      - 4
+     - 10.0
+     - 2.6
      - 15.8
-     - 4.1
    * - startup
      - 4
+     - 10.3
+     - 2.6
      - 15.0
-     - 3.9
    * - power
      - 1
-     - 1.4
+     - 0.9
+     - 0.9
      - 1.4
    * - planted circuit fault (settling at four corners)
      - 4
+     - 9.3
+     - 2.4
      - 10.5
-     - 2.7
    * - core (drawn core's own configuration)
      - 4
+     - 13.0
+     - 3.5
      - 17.0
-     - 4.6
    * - Total
      - 53
-     - 256.3
+     - 198.8
      -
+     - 256.3
 
-The spec check of the whole IP took 1812 s and its fault 166 s, the drawn
-core's configuration 278 s for its four core runs (its layout fault is caught
-by LVS in 8 s, with no simulation), and the whole ``.ci/run`` 38.7 minutes.
-The total is under the plan's cap of 360 core-minutes, with no run over
-15 minutes, but over the 200 core-minutes that the project aims at, so that a
-machine of two cores would need about two hours and ten minutes for the
-sign-off alone. The run table therefore stays in ``signoff/pending``. The run
-of commit fb5bbcd, on the schematics, took 241.7 core-minutes by the same
-count; the reduced extraction and the core bench added 14.6.
+In the run of e9f0df8 the spec check of the whole IP took 1384 s and its
+fault 148 s, and the drawn core's configuration 215 s for its four core runs
+(its layout fault is caught by LVS in 7 s, with no simulation). Both totals
+are under the plan's cap of 360 core-minutes, with no run over 15 minutes.
+The same work took 29 % more in the earlier run, so the count moves with the
+machine's state, and the 198.8 core-minutes of the later run do not hold the
+aim of 200 with any margin: a machine of two cores would need close to two
+hours for the sign-off alone. The run table therefore stays in
+``signoff/pending``. The run of commit fb5bbcd, on the schematics, took
+241.7 core-minutes by the same count.
 
 The earlier whole run (commit dbbf653) took 483.5 core-minutes. The changes
 that brought it down, in the order they were made and measured, are these:
@@ -166,7 +180,7 @@ that brought it down, in the order they were made and measured, are these:
   its trim code 3 or 4 runs when it chooses one of them;
 - the drawn core's extraction reduced to one instance per device.
 
-The chain's 16 runs are 42 % of the total. Each takes about 6.8 minutes
+The chain's 16 runs are 47 % of the total. Each takes about 5.8 minutes
 for 132 ns at a 6 ps step, and its rate follows the number of MOS devices,
 of which the 64 units take 192. Every quadrature sample of this run chose
 trim code 0 or 7, so each ran twelve held codes. A sample within the trim

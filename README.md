@@ -55,7 +55,10 @@ brought it to 0.19 to 1.29 degrees but broke the held and settling rows at
 the slow corners, so it was not kept. The planted circuit fault (the buffer's
 line mirror drawn ten times too long) and the planted layout fault (one unit
 tail drawn 3.6 um wide) were both caught. The whole sign-off run took 256.3
-core-minutes, over the 200 that the project aims at ("ingrot simulation rate", section 3).
+core-minutes; a second run of the same work (commit e9f0df8, which changed only
+documents, 30.3 minutes, SIGNOFF OPEN for the whole IP and PASS for the drawn
+core) took 198.8, at the edge of the 200 that the project aims at ("ingrot
+simulation rate", section 3).
 
 ## Set-up and use
 
