@@ -93,6 +93,81 @@ def last_edge(edges, stop):
     return float(before[-1])
 
 
+# Carrier's fundamental
+
+class Carrier:
+    """Phase of the fundamental, duty and rising-edge phase over whole periods."""
+
+    def __init__(self, phase_deg, duty_pct, rising_deg, periods):
+        self.phase_deg = phase_deg
+        self.duty_pct = duty_pct
+        self.rising_deg = rising_deg
+        self.periods = periods
+
+    def __str__(self):
+        return f"phase {self.phase_deg:8.3f} deg duty {self.duty_pct:5.1f} % rising edge {self.rising_deg:8.3f} deg"
+
+
+def fundamental(time, value, level, start, stop, period=CARRIER_PERIOD):
+    """The carrier over the last whole periods between start and stop.
+
+    The phase is that of the fundamental, placed so that a square wave of
+    50 % duty reads the phase of its rising edge, and a later carrier reads a
+    larger phase. A DC or duty change moves the rising and falling edges apart
+    and leaves it in place. Every period of the window must hold exactly one
+    rising and one falling crossing of level.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_waveform(time, value)
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasurementError(f"no whole carrier period between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    first = stop - count * period
+    if first < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the waveform does not cover {first * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+    # window with its ends interpolated
+    inside = (time > first) & (time < stop)
+    t = np.concatenate(([first], time[inside], [stop]))
+    v = np.concatenate(([np.interp(first, time, value)], value[inside], [np.interp(stop, time, value)]))
+
+    # one rising and one falling crossing in every period
+    rises = crossings(t, v, level, True)
+    falls = crossings(t, v, level, False)
+    for index in range(count):
+        low, high = first + index * period, first + (index + 1) * period
+        inside_rises = np.count_nonzero((rises >= low) & (rises < high))
+        inside_falls = np.count_nonzero((falls >= low) & (falls < high))
+        if inside_rises != 1 or inside_falls != 1:
+            raise MeasurementError(f"the period from {low * 1e9:.3f} ns holds {inside_rises} rising and "
+                                   f"{inside_falls} falling crossings of {level:.3g} V")
+
+    # exact integral of the piecewise-linear waveform against exp(-j w t)
+    omega = 2 * np.pi / period
+    turn = np.exp(-1j * omega * t)
+    slope = np.diff(v) / np.diff(t)
+    integral = np.sum((v[1:] * turn[1:] - v[:-1] * turn[:-1]) * 1j / omega + slope * (turn[1:] - turn[:-1]) / omega ** 2)
+    if abs(integral) < 1e-6 * (np.max(v) - np.min(v)) * count * period:
+        raise MeasurementError("the carrier has no fundamental")
+    centre = -np.angle(integral) / omega
+    phase_deg = float(((centre / period - 0.25) % 1.0) * 360.0)
+
+    # time above level, from the crossings
+    edges = sorted([(when, True) for when in rises] + [(when, False) for when in falls])
+    high_time, since = 0.0, first if v[0] > level else None
+    for when, up in edges:
+        if up:
+            since = when
+        elif since is not None:
+            high_time += when - since
+            since = None
+    if since is not None:
+        high_time += stop - since
+    rising_deg = circular_mean([edge_phase(when, period=period) for when in rises]) % 360.0
+    return Carrier(phase_deg, 100.0 * high_time / (count * period), float(rising_deg), count)
+
+
 # Phase arithmetic
 
 def edge_phase(edge_time, reference=0.0, period=CARRIER_PERIOD):

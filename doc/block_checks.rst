@@ -9,11 +9,12 @@ Every block is checked inside the whole IP, with the code lines held by
 static sources: the block before it drives it and the block after it loads
 it. ``make blocks`` runs the block testbenches at the four locked corners on
 the present netlists, with the drawn interpolator core as its reduced
-extraction, and writes their figures into the sections 1.1 to 1.7 below. Their runs were
-made on 2026-12-21 between 08:31 and 08:45 on the sources that were then
-committed as e623a73. The third harmonic at the first limiting stage's input
-stays at or below 0.6 % at every corner and count, against the plan's 3 %,
-and the trim step is 0.485 to 0.546 degree and monotonic at every corner. The sections after it keep the runs that
+extraction, and writes their figures into the sections 1.1 to 1.7 below.
+Their runs were made on 2026-12-21 between 19:55 and 20:11 on the sources
+that were then committed as COMMIT. The third harmonic at the first limiting
+stage's input stays at or below 0.6 % at every corner and count, against the
+plan's 3 %, and the quadrature trim moves the carrier by 0.502 to 0.542
+degree a code, monotonic at every corner. The sections after it keep the runs that
 shaped each block while it was reworked, each with its own date, commit and
 run folder (``build/blocks/DECK-CORNER`` with the tag given). CI does not
 repeat these runs.
@@ -28,8 +29,7 @@ pairs and a trim that offsets the two clock gates' bias by a ladder. The
 selector's PMOS crossing switches sit on the latch nodes and break before they
 make. The table below gives the divider in the whole IP
 (``benches/blocks/div2_load.sp``): the single-ended latch swing, the skew of Q
-behind I less 90 degrees at trim codes 3 and 4, the trim step from
-``benches/blocks/div2_trim.sp`` (all eight codes, monotonic at every corner),
+behind I less 90 degrees at trim codes 3 and 4 from the latch zero crossings,
 and the divider state through 32 sign flips at a 3.9875 ns update period.
 
 .. list-table::
@@ -38,40 +38,32 @@ and the divider state through 32 sign flips at a 3.9875 ns update period.
    * - Corner
      - Latch swing (V)
      - Skew, trim 3 / 4 (deg)
-     - Trim step (deg)
      - State, 653 samples
      - Weakest sample (mV)
    * - tt
      - 0.311
      - -0.280 / +0.203
-     - 0.488
      - held
      - 119
    * - ss_cold
      - 0.280
      - -0.214 / +0.201
-     - 0.419
      - held
      - 71
    * - ss_hot
      - 0.261
      - -0.296 / +0.276
-     - 0.567
      - held
      - 73
    * - ff_cold
      - 0.360
      - -0.312 / +0.179
-     - 0.490
      - held
      - 158
 
 The divider's clock bias was changed after these runs, so that the divider
 starts after a supply ramp (transmission-gate tap selects, 2.5 kohm RK and
-2.75 kohm RS, note "divider_bias_startup"). ``div2_trim.sp`` was rerun at tt
-only (tag ``_bias``, commit 4398755): the step is 0.516 to 0.542 degree and
-monotonic, codes 3 and 4 sit at -0.427 and +0.105 degree, and the untrimmed
-skew moved from -0.040 to -0.161 degree. The other corners were not rerun.
+2.75 kohm RS, note "divider_bias_startup").
 
 The swing misses the planned 0.3 V at ss_cold and ss_hot, because the clock
 pairs reach triode at the clock crossing there and the tails give 0.44 and
@@ -86,44 +78,13 @@ clock bias low for tens of nanoseconds after a supply ramp and took 75 of the
 divider's 92 MOS devices (note "Ladder trim still holds the clock bias after
 a ramp"). Each trim bit steers a binary-weighted sink of 5 uA per step to the
 far end of RK on the ckp or the ckn side, and the divider now has 33 MOS
-devices. The table below gives ``benches/blocks/div2_trim.sp`` for the new
-trim in the whole IP (tag ``_sink``, 2026-12-21, trap, reltol 1e-3, 4 ps),
-with the buffer of before its second rework as the load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Mean step (deg)
-     - Steps (deg)
-     - Trim 3 / 4 (deg)
-     - Untrimmed (deg)
-   * - tt
-     - 0.497
-     - 0.496 to 0.499
-     - -0.463 / +0.036
-     - -0.214
-   * - ss_cold
-     - 0.477
-     - 0.476 to 0.479
-     - -0.434 / +0.046
-     - -0.194
-   * - ss_hot
-     - 0.536
-     - 0.530 to 0.543
-     - -0.482 / +0.061
-     - -0.211
-   * - ff_cold
-     - 0.545
-     - 0.540 to 0.553
-     - -0.503 / +0.049
-     - -0.227
-
-The trim is monotonic at every corner. Mismatch of the sinks and trim
-resistors was not simulated. Run in the same company at tt, the ladder gave
-0.525 degree a step and -0.160 degree untrimmed, so the untrimmed skew moved
-by -0.054 degree, which the symmetric offsets at codes 3 and 4 (-2.47 and
-+2.47 mV) do not explain. Its cause was not isolated. At tt
+devices. The sink current drops across a trim resistor of PMOS in triode and
+rppd in series on each side. The trim is read in the output's fundamental at
+codes 0 and 32 for all eight trim codes (section 1.1, the sign-off rows
+``trim_step`` and ``trim_monotonic``), because the latch zero crossings move
+only about 0.7 times as far as the carrier (note "Trim step read on the latch
+crossings instead of the carrier"). Mismatch of the sinks and trim resistors
+was not simulated. At tt
 ``benches/blocks/div2_load.sp`` (tag ``_sink``) gives a latch swing of
 0.317 V, and the divider state held at all 653 samples through 32 sign flips,
 the weakest 123 mV. The other corners of that bench were not rerun.

@@ -207,3 +207,9 @@ gave them.
        fails when the logic has not acted.
      - ``tests/test_logic_check.py``; ``tests/test_code_table.py``; the logic
        check in the chain, settling, power and startup benches
+   * - R14
+     - Sized on the latch zero crossings, the trim moved the carrier 0.71 to
+       0.77 degree a code.
+     - minor
+     - Trim resistors at 0.70 times.
+     - rows ``trim_step`` and ``trim_monotonic``

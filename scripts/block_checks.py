@@ -25,14 +25,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "block_figures.rst"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COUNTS = [0, 16, 32, 48, 64]
+TRIM_FIGURES = ["step_deg", "step_min_deg", "step_max_deg", "range_deg", "untrimmed_deg", "reversals"]
 
 # (title, deck, figures, runs as (corner, tag, parameters))
 CHECKS = [
-    ("Divider skew and latch swing at every trim code",
-     "benches/blocks/div2_trim.sp",
-     [f"skew_{code}" for code in range(8)] + [f"swing_{code}" for code in range(8)]
-     + ["step_mean_deg", "step_min_deg", "step_max_deg", "untrimmed_deg"],
-     [(corner, "", []) for corner in CORNERS]),
     ("Pair law, pair gates and harmonics",
      "benches/blocks/interp_chk.sp",
      ["sum_phase_deg", "law_deg", "sum_third_pct", "limiter_third_pct", "pair_a_ratio", "pair_b_ratio",
@@ -84,18 +80,55 @@ def number(value):
     return f"{value:.4g}"
 
 
-def divider_tables(deck, results):
-    by_corner = dict(results)
-    corners = [corner for corner in CORNERS if corner in by_corner]
-    rows = [[code] + [f"{by_corner[c][f'skew_{code}']:+.3f}" for c in corners]
-            + [f"{by_corner[c][f'swing_{code}']:.3f}" for c in corners] for code in range(8)]
-    header = ["Trim code"] + [f"Skew {c} (deg)" for c in corners] + [f"Swing {c} (V)" for c in corners]
-    text = list_table(f"Skew of Q behind I less 90 degrees and single-ended latch swing (``{deck}``).", header, rows)
-    rows = [[c, f"{v['step_mean_deg']:.3f}", f"{v['step_min_deg']:.3f} to {v['step_max_deg']:.3f}",
-             f"{v['untrimmed_deg']:+.3f}", "yes" if v["step_min_deg"] > 0 else "no"]
-            for c, v in ((c, by_corner[c]) for c in corners)]
-    text += "\n" + list_table("Trim step, untrimmed skew (mean of codes 3 and 4) and monotonicity.",
-                              ["Corner", "Mean step (deg)", "Steps (deg)", "Untrimmed (deg)", "Monotonic"], rows)
+def trim_results(jobs):
+    """Figures of the sign-off trim bench at every corner, from its logs.
+
+    With --logs the logs of an earlier run are read where each is newer than
+    every netlist; otherwise the bench runs through signoff sim.
+    """
+    folder = ROOT / "build" / "blocks" / "trim_signoff"
+    logs = {corner: folder / "spec" / "trim" / corner / "command.log" for corner in CORNERS}
+    fresh = all(log.exists() and log.stat().st_mtime > netlists_time() for log in logs.values())
+    if "--logs" not in sys.argv or not fresh:
+        subprocess.run(["signoff", "sim", "signoff/ingrot.toml", "trim", "--corner", ",".join(CORNERS),
+                        "-j", str(jobs), "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    results = {}
+    for corner, log in logs.items():
+        if not log.exists():
+            raise SystemExit(f"block_checks: the trim bench left no log at {corner}; see {folder}")
+        results[corner] = trim_log(log.read_text(), log)
+    return results
+
+
+def trim_log(text, where):
+    """Figures, boundary errors, duties and latch swings of one corner's trim log."""
+    values = figures(text, TRIM_FIGURES)
+    errors = dict(re.findall(r"(?m)^trim (\d) boundary error (\S+) deg", text))
+    runs = re.findall(r"(?m)^trim (\d) code\s+(\d+) phase\s+\S+ deg duty\s+(\S+) % .* latch swing (\S+) V", text)
+    if sorted(errors) != [str(code) for code in range(8)] or len(runs) != 16:
+        raise SystemExit(f"block_checks: the trim log lacks a trim code; see {where}")
+    values["errors"] = [float(errors[str(code)]) for code in range(8)]
+    values["duty"] = [float(duty) for _, _, duty, _ in runs]
+    values["swing"] = {int(code): float(swing) for code, run_code, _, swing in runs if run_code == "0"}
+    return values
+
+
+def trim_tables(results):
+    corners = [corner for corner in CORNERS if corner in results]
+    rows = [[code] + [f"{results[c]['errors'][code]:+.3f}" for c in corners]
+            + [f"{results[c]['swing'][code]:.3f}" for c in corners] for code in range(8)]
+    header = ["Trim code"] + [f"Error {c} (deg)" for c in corners] + [f"Swing {c} (V)" for c in corners]
+    text = list_table("Boundary error phase(32) - phase(0) - 90 degrees of the output's fundamental, and "
+                      "single-ended latch swing at code 0 (``benches/trim.py``, the sign-off bench trim).",
+                      header, rows)
+    rows = [[c, f"{v['step_deg']:.3f}", f"{v['step_min_deg']:.3f} to {v['step_max_deg']:.3f}",
+             f"+-{v['range_deg']:.2f}", f"{v['untrimmed_deg']:+.3f}", "yes" if v["reversals"] == 0 else "no",
+             f"{min(v['duty']):.1f} to {max(v['duty']):.1f}"]
+            for c, v in ((c, results[c]) for c in corners)]
+    text += "\n" + list_table("Carrier's trim step, range, untrimmed error (mean of codes 3 and 4), "
+                              "monotonicity and output duty.",
+                              ["Corner", "Mean step (deg)", "Steps (deg)", "Range (deg)", "Untrimmed (deg)",
+                               "Monotonic", "Duty (%)"], rows)
     return text
 
 
@@ -162,8 +195,10 @@ def main():
                 "interpolator core as its reduced extraction (its schematic where a testbench reads the "
                 "core's devices by name, as marked) and the code lines held by static sources. Do not edit this file by hand.", ""]
     jobs = int(os.environ.get("BLOCK_JOBS", "2"))
+    heading = "1.1 Quadrature trim step of the carrier"
+    sections += [heading, "-" * len(heading), "", trim_tables(trim_results(jobs))]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for index, (title, deck, names, runs) in enumerate(CHECKS, 1):
+        for index, (title, deck, names, runs) in enumerate(CHECKS, 2):
             if "--logs" in sys.argv:
                 futures = [pool.submit(read_one, deck, corner, tag, parameters, names) for corner, tag, parameters in runs]
             else:
@@ -171,9 +206,7 @@ def main():
             results = [future.result() for future in futures]
             heading = f"1.{index} {title}"
             sections += [heading, "-" * len(heading), ""]
-            if deck.endswith("div2_trim.sp"):
-                sections.append(divider_tables(deck, results))
-            elif deck.endswith("interp_chk.sp"):
+            if deck.endswith("interp_chk.sp"):
                 sections.append(law_tables(deck, results))
             else:
                 sections.append(plain_table(deck, names, results))

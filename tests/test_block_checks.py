@@ -50,3 +50,36 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails():
     with pytest.raises(ValueError):
         block_checks.figures("law_deg = three\n", ["law_deg"])
+
+
+def trim_text(errors, drop=None):
+    lines = []
+    for code, error in enumerate(errors):
+        if code == drop:
+            continue
+        for run_code in (0, 32):
+            lines.append(f"trim {code} code {run_code:2d} phase  225.716 deg duty  {47 + run_code / 32:4.1f} % "
+                         f"rising edge  228.996 deg latch swing {0.3 + code / 100:.3f} V")
+        lines.append(f"trim {code} boundary error {error:+.3f} deg (rising edges {error:+.3f} deg)")
+    step = (errors[-1] - errors[0]) / 7
+    lines += [f"step_deg = {step:.4f}", "step_min_deg = 0.4", "step_max_deg = 0.6",
+              f"range_deg = {step * 3.5:.4f}", "untrimmed_deg = 0.01", "reversals = 0"]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_log_and_tables():
+    errors = [-1.75 + 0.5 * code for code in range(8)]
+    values = block_checks.trim_log(trim_text(errors), "log")
+    assert values["errors"] == pytest.approx(errors)
+    assert values["swing"][7] == pytest.approx(0.37)
+    assert min(values["duty"]) == pytest.approx(47.0) and max(values["duty"]) == pytest.approx(48.0)
+    text = block_checks.trim_tables({"tt": values})
+    assert "+1.750" in text and "-1.750" in text and "+-1.75" in text and "0.500" in text
+
+
+def test_trim_log_without_a_code_fails():
+    errors = [-1.75 + 0.5 * code for code in range(8)]
+    with pytest.raises(SystemExit):
+        block_checks.trim_log(trim_text(errors, drop=5), "log")
+    with pytest.raises(SystemExit):
+        block_checks.trim_log(trim_text(errors).replace("step_deg = 0.5000\n", ""), "log")

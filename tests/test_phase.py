@@ -61,6 +61,92 @@ def test_window_limits():
         phase.last_edge(edges, 0.5e-9)
 
 
+# Carrier's fundamental
+
+def pulses(centre, width, stop=4e-9, step=2e-12, vdd=1.2, edge=30e-12, missing=None, dc=0.0):
+    """Trapezoids high for width at vdd/2, centred at centre + n x 400 ps."""
+    time = np.arange(0.0, stop, step)
+    offset = (time - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+    level = np.clip((width / 2 - np.abs(offset)) / edge + 0.5, 0, 1)
+    if missing is not None:
+        level[np.abs(time - missing) < PERIOD / 2] = 0.0
+    return time, level * vdd + dc
+
+
+def expected(centre):
+    return (centre / PERIOD - 0.25) % 1.0 * 360.0
+
+
+def test_square_reads_its_rising_edge():
+    time, out = carrier(37e-12)
+    read = phase.fundamental(time, out, 0.6, 2.3e-9, 3.5e-9)
+    assert read.phase_deg == pytest.approx(37 / 400 * 360, abs=0.02)
+    assert read.rising_deg == pytest.approx(37 / 400 * 360, abs=0.02)
+    assert read.duty_pct == pytest.approx(50.0, abs=0.1)
+    assert read.periods == 3
+
+
+def test_duty_moves_the_edges_and_not_the_fundamental():
+    centre = 250e-12
+    for width, duty in ((160e-12, 40.0), (240e-12, 60.0)):
+        read = phase.fundamental(*pulses(centre, width), 0.6, 2.3e-9, 3.5e-9)
+        assert read.phase_deg == pytest.approx(expected(centre), abs=0.02)
+        assert read.duty_pct == pytest.approx(duty, abs=0.1)
+        assert read.rising_deg == pytest.approx((centre - width / 2) / PERIOD * 360.0, abs=0.02)
+
+
+def test_either_edge_may_open_the_window():
+    # the window 2.3 to 3.5 ns opens inside a pulse for one centre and between pulses for the other
+    for centre in (2.3e-9 + 50e-12, 2.3e-9 + 250e-12):
+        read = phase.fundamental(*pulses(centre, 140e-12), 0.6, 2.3e-9, 3.5e-9)
+        assert read.phase_deg == pytest.approx(expected(centre), abs=0.02)
+        assert read.duty_pct == pytest.approx(35.0, abs=0.1)
+
+
+def test_later_carrier_is_larger_phase():
+    early = phase.fundamental(*pulses(160e-12, 220e-12), 0.6, 2e-9, 4e-9)
+    late = phase.fundamental(*pulses(160e-12 + 3.125e-12, 220e-12), 0.6, 2e-9, 4e-9)
+    assert late.phase_deg - early.phase_deg == pytest.approx(LSB_DEG, abs=0.01)
+
+
+def test_offset_leaves_the_fundamental():
+    plain = phase.fundamental(*pulses(300e-12, 200e-12), 0.6, 2.3e-9, 3.5e-9)
+    lifted = phase.fundamental(*pulses(300e-12, 200e-12, dc=0.05), 0.6, 2.3e-9, 3.5e-9)
+    assert lifted.phase_deg == pytest.approx(plain.phase_deg, abs=0.01)
+    assert lifted.rising_deg < plain.rising_deg
+    assert lifted.duty_pct > plain.duty_pct
+
+
+def test_last_whole_periods_are_read():
+    # 1.3 ns holds three whole periods, the last ending at stop
+    time, out = pulses(170e-12, 200e-12)
+    out = np.where(time < 2.2e-9, 0.0, out)
+    read = phase.fundamental(time, out, 0.6, 2.2e-9, 3.5e-9)
+    assert read.periods == 3
+    assert read.phase_deg == pytest.approx(expected(170e-12), abs=0.02)
+
+
+def test_missing_pulse_fails():
+    with pytest.raises(MeasurementError):
+        phase.fundamental(*pulses(100e-12, 200e-12, missing=2.9e-9), 0.6, 2.3e-9, 3.5e-9)
+
+
+def test_extra_crossing_fails():
+    time, out = pulses(100e-12, 200e-12)
+    glitch = np.abs(time - 3.0e-9) < 10e-12
+    out = np.where(glitch, 1.2 - out, out)
+    with pytest.raises(MeasurementError):
+        phase.fundamental(time, out, 0.6, 2.3e-9, 3.5e-9)
+
+
+def test_window_outside_the_waveform_fails():
+    time, out = pulses(100e-12, 200e-12, stop=3e-9)
+    with pytest.raises(MeasurementError):
+        phase.fundamental(time, out, 0.6, 2.3e-9, 3.5e-9)
+    with pytest.raises(MeasurementError):
+        phase.fundamental(time, out, 0.6, 2.3e-9, 2.6e-9)
+
+
 # Wrap-around
 
 def test_linear_chain_across_360_degrees_reads_no_error():

@@ -103,8 +103,8 @@ INVERTER_N   = (0.3, 0.13, 1)
 COUPLE       = 16.0                    # cap_cmim side
 BIAS         = (0.5, 4.75)             # about 2.5 kohm
 SHIFT        = (0.5, 5.2)              # about 2.75 kohm
-TRIM_PMOS    = (35.0, 0.23, 5)         # about 0.2 kohm in triode
-TRIM_RPPD    = (1.0, 0.59)             # about 220 ohm
+TRIM_PMOS    = (50.0, 0.23, 5)         # about 0.15 kohm in triode
+TRIM_RPPD    = (1.4, 0.59)             # about 180 ohm
 SHIFT_HOLD   = 12.0                    # cap_cmim side
 LATCH_WIRE   = 4.0                     # fF, cross wiring and the selector
 
@@ -169,10 +169,11 @@ def build():
     sheet.text("The trim offsets the DC bias of ckp against ckn. Bit b steers a sink of\n"
                "2^b x 5 uA to bias_p while trim b is low and to bias_n while it is high.\n"
                "The sink current drops across the trim resistor of its side (MRP with RTP,\n"
-               "or MRN with RTN), so each code step moves the clock offset by about 4.7 mV\n"
-               "at tt and Q by about 0.5 degree. The sinks' total (about 40 uA at tt) always\n"
-               "flows in RS, so the common mode does not follow the code. The sinks pull at\n"
-               "the far end of RK, so the clock gates carry no switch and RK no DC current.\n"
+               "or MRN with RTN), so each code step moves the clock offset by about 3.4 mV\n"
+               "at tt and the carrier by about 0.5 degree. The sinks' total (about 40 uA\n"
+               "at tt) always flows in RS, so the common mode does not follow the code.\n"
+               "The sinks pull at the far end of RK, so the clock gates carry no switch\n"
+               "and RK no DC current.\n"
                "Each trim resistor is a PMOS in triode with an rppd in series, not rppd\n"
                "alone, because the latches follow the clock crossing less closely at the\n"
                "slow corners and the PMOS resistance rises there. The rppd share (half at\n"
@@ -183,9 +184,9 @@ def build():
     for side in ("p", "n"):
         x = 0 if side == "p" else 600
         sheet.mos(f"MR{side.upper()}", "pmos", f"trim_{side}", "vss", "shift", "vdd", TRIM_PMOS,
-                  "trim resistor, 1.0 mV per 5 uA at tt", x, 700)
+                  "trim resistor, 0.77 mV per 5 uA at tt", x, 700)
         sheet.rppd(f"RT{side.upper()}", f"trim_{side}", f"bias_{side}", TRIM_RPPD,
-                   "trim resistor, 1.1 mV per 5 uA", x + 300, 700)
+                   "trim resistor, 0.91 mV per 5 uA", x + 300, 700)
     for bit in range(3):
         x = 1200 + 600 * bit
         fingers = 2 ** bit
