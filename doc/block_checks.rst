@@ -11,7 +11,7 @@ it. ``make blocks`` runs the block testbenches at the four locked corners on
 the present netlists, with the drawn interpolator core as its reduced
 extraction, and writes their figures into the sections 1.1 to 1.7 below.
 Their runs were made on 2026-12-21 between 19:55 and 20:11 on the sources
-that were then committed as COMMIT. The third harmonic at the first limiting
+that were then committed as 4027106. The third harmonic at the first limiting
 stage's input stays at or below 0.6 % at every corner and count, against the
 plan's 3 %, and the quadrature trim moves the carrier by 0.502 to 0.542
 degree a code, monotonic at every corner. The sections after it keep the runs that
