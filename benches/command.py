@@ -49,3 +49,33 @@ def run(folder, deck_name, text, name):
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SystemExit(f"{name}: ngspice failed on {deck_name}, see {log}")
     return done.stdout
+
+
+def held_deck(title, header, netlist, trim, saves, stop, runs):
+    """A deck of held codes: the register's outputs are static sources, so
+    each run restarts from an operating point that already holds its code."""
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f".param trim={trim} code=0",
+        inlined(HERE / "ingrot_ip.inc"),
+        inlined(HERE / "stimulus" / "code_table.inc"),
+        ".param units={code_units(code)} sign_i_level={code_sign_i(code)} sign_q_level={code_sign_q(code)}",
+        inlined(HERE / "stimulus" / "static_lines.inc"),
+        inlined(HERE / "divider_state.inc"),
+        "vvdd vdd 0 {vdd}",
+        "vtrim0 trim0 0 {vdd*bit(trim,0)}",
+        "vtrim1 trim1 0 {vdd*bit(trim,1)}",
+        "vtrim2 trim2 0 {vdd*bit(trim,2)}",
+        ".option method=trap reltol=1e-3",
+        f".save {saves}",
+        f".tran 2p {stop} 0 4p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *runs,
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"

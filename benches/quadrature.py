@@ -61,31 +61,8 @@ def deck(header, netlist):
             "else", *held_runs("chosen"),
             "end",
             "end"]
-    return "\n".join([
-        f"* quadrature sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '')}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        ".param trim=4 code=0",
-        command.inlined(HERE / "ingrot_ip.inc"),
-        command.inlined(HERE / "stimulus" / "code_table.inc"),
-        ".param units={code_units(code)} sign_i_level={code_sign_i(code)} sign_q_level={code_sign_q(code)}",
-        command.inlined(HERE / "stimulus" / "static_lines.inc"),
-        command.inlined(HERE / "divider_state.inc"),
-        "vvdd vdd 0 {vdd}",
-        "vtrim0 trim0 0 {vdd*bit(trim,0)}",
-        "vtrim1 trim1 0 {vdd*bit(trim,1)}",
-        "vtrim2 trim2 0 {vdd*bit(trim,2)}",
-        ".option method=trap reltol=1e-3",
-        ".save v(out) v(vdd) v(xdut.qp) v(xdut.qn)",
-        f".tran 2p {STOP} 0 4p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *runs,
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    title = f"quadrature sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '')}"
+    return command.held_deck(title, header, netlist, 4, "v(out) v(vdd) v(xdut.qp) v(xdut.qn)", STOP, runs)
 
 
 def choice():

@@ -76,6 +76,14 @@ ss_cold the carrier's first lobe holds the limiters until about 1.2 ns, so a
 code, and the dnl bench runs its 33 codes in one ngspice process. The check
 of ``scripts/accuracy.py`` for that length is in section 1.
 
+The trim bench runs codes 0 and 32 at its eight trim codes in one process,
+3.5 ns each, and reads the fundamental over the last three carrier periods.
+At tt a 6 ns run of trim codes 0, 3, 4 and 7 read a mean step of 0.704
+degree over 3.6 to 6.0 ns and 0.710 degree over 2.3 to 3.5 ns, on the
+divider before its trim resistors were scaled (the bench's own deck
+lengthened to 6 ns, run once outside the sign-off on 2026-12-21; its folder
+was not kept).
+
 3. Benches and CI
 =================
 
@@ -94,78 +102,83 @@ against 17.6 s on the schematic and 30.2 s with Magic's own netlist of the
 first cut (462 devices) (``build/blocks/hold_*-tt_speed``, 2026-12-21).
 
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit e9f0df8 on a clean clone with an empty HOME
-(2026-12-21, started at 09:36, 30.3 minutes on this machine's eight cores),
+whole ``.ci/run`` of commit 9725579 on a clean clone with an empty HOME
+(2026-12-21, started at 20:12, 53.5 minutes on this machine's eight cores),
 read from its run folders by ``scripts/core_minutes.py``, beside the run of
-commit e623a73 (started at 08:56, 38.7 minutes). Both ran the same circuits
-and benches and printed the same figures, since e9f0df8 changed only documents
-and the pending list. A core-minute here is a minute of one ngspice process's
-wall time, with eight runs side by side.
+commit e9f0df8 (started at 09:36, 30.3 minutes). The later run added the trim
+bench and scaled the divider's two trim resistors, and its other benches ran
+the same decks. A core-minute here is a minute of one ngspice process's wall
+time, with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Core-minutes, 9725579
+     - Longest run (min), 9725579
      - Core-minutes, e9f0df8
-     - Longest run (min), e9f0df8
-     - Core-minutes, e623a73
    * - chain
      - 16
+     - 145.1
+     - 9.5
      - 93.2
-     - 6.1
-     - 108.5
    * - quadrature
      - 16
+     - 66.4
+     - 5.1
      - 36.1
-     - 2.7
-     - 53.5
    * - dnl
      - 4
+     - 48.2
+     - 12.3
      - 26.0
-     - 6.6
-     - 34.6
+   * - trim
+     - 4
+     - 18.9
+     - 4.9
+     - not run
    * - settling
      - 4
+     - 17.4
+     - 4.6
      - 10.0
-     - 2.6
-     - 15.8
    * - startup
      - 4
+     - 18.9
+     - 4.8
      - 10.3
-     - 2.6
-     - 15.0
    * - power
      - 1
+     - 1.5
+     - 1.5
      - 0.9
-     - 0.9
-     - 1.4
    * - planted circuit fault (settling at four corners)
      - 4
+     - 17.6
+     - 4.5
      - 9.3
-     - 2.4
-     - 10.5
    * - core (drawn core's own configuration)
      - 4
+     - 24.4
+     - 6.5
      - 13.0
-     - 3.5
-     - 17.0
    * - Total
-     - 53
-     - 198.8
+     - 57
+     - 358.4
      -
-     - 256.3
+     - 198.8
 
-In the run of e9f0df8 the spec check of the whole IP took 1384 s and its
-fault 148 s, and the drawn core's configuration 215 s for its four core runs
-(its layout fault is caught by LVS in 7 s, with no simulation). Both totals
-are under the plan's cap of 360 core-minutes, with no run over 15 minutes.
-The same work took 29 % more in the earlier run, so the count moves with the
-machine's state, and the 198.8 core-minutes of the later run do not hold the
-aim of 200 with any margin: a machine of two cores would need close to two
+In the run of 9725579 the spec check of the whole IP took 2449 s and its
+fault 275 s, and the drawn core's configuration 397 s for its four core runs
+(its layout fault is caught by LVS, with no simulation). The benches that
+both runs ran took 1.6 to 1.9 times as long in the later run, so the count
+moves with the machine's state. The total is under the plan's cap of 360
+core-minutes by 1.6, and the longest run (dnl, 12.3 minutes) is under 15, but
+the aim of 200 is far off: a machine of two cores would need about three
 hours for the sign-off alone. The run table therefore stays in
-``signoff/pending``. The run of commit fb5bbcd, on the schematics, took
-241.7 core-minutes by the same count.
+``signoff/pending``. The run of commit e623a73 took 256.3 core-minutes and
+the run of commit fb5bbcd, on the schematics, 241.7 by the same count.
 
 The earlier whole run (commit dbbf653) took 483.5 core-minutes. The changes
 that brought it down, in the order they were made and measured, are these:
@@ -180,8 +193,8 @@ that brought it down, in the order they were made and measured, are these:
   its trim code 3 or 4 runs when it chooses one of them;
 - the drawn core's extraction reduced to one instance per device.
 
-The chain's 16 runs are 47 % of the total. Each takes about 5.8 minutes
-for 132 ns at a 6 ps step, and its rate follows the number of MOS devices,
+The chain's 16 runs are 40 % of the total. Each took about 9.1 minutes
+for 132 ns at a 6 ps step in the run of 9725579, and its rate follows the number of MOS devices,
 of which the 64 units take 192. Every quadrature sample of this run chose
 trim code 0 or 7, so each ran twelve held codes. A sample within the trim
 range would run eight to twelve.

@@ -26,25 +26,30 @@ interpolator core is drawn (`layout/ingrot_interp.py`), passes the kit's DRC
 and LVS, and runs in every bench as its extraction, reduced to one instance
 per device; the divider, selector, buffer and bias run as schematics with
 estimated wire loads. The table below gives what the run of `.ci/run` on a
-clean clone of commit e623a73 (2026-12-21, started at 08:56, 38.7 minutes on
-eight cores) measured. Its verdicts were SIGNOFF PASS for the drawn core's own
-configuration and SIGNOFF FAIL for the whole IP, because the function row at
-ss_cold had not yet been listed; it is listed now, with every other unmet row,
-in `signoff/pending`. The design failures met on the way are described in
+clean clone of commit 9725579 (2026-12-21, started at 20:12, 53.5 minutes on
+eight cores) measured. Its verdicts were SIGNOFF OPEN for the whole IP, with
+every unmet row listed in `signoff/pending`, and SIGNOFF PASS for the drawn
+core's own configuration. The design failures met on the way are described in
 `doc/failures/`.
 
-| Row | Limit | Figure (run of e623a73; core extracted, rest schematic) | Status |
+| Row | Limit | Figure (run of 9725579; core extracted, rest schematic) | Status |
 |---|---|---|---|
-| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.940, 0.729, 0.978 and 0.711 LSB in segments 0 to 3 | met |
-| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.978 LSB at tt, 1.847 at ss_cold, 1.390 at ss_hot, 0.817 at ff_cold | missed at ss_cold, listed |
+| function_tt: phase error, 128 codes, tt | at most 1.5 LSB | 0.924, 0.749, 0.962 and 0.730 LSB in segments 0 to 3 | met |
+| function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.962 LSB at tt, 1.840 at ss_cold, 1.372 at ss_hot, 0.800 at ff_cold | missed at ss_cold, listed |
 | swing: output swing into 50 fF | at least 80 % | 105.6 to 110.1 % | met |
-| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.540 (tt), 2.506 (ss_cold), 2.043 (ss_hot), 0.531 (ff_cold) | missed at the ss corners, listed |
-| settling: six full-quadrant steps | at most 3.3 ns | 2.595 (tt), 3.058 (ss_cold), 3.025 (ss_hot), 1.956 (ff_cold) | met |
+| dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.540 (tt), 2.521 (ss_cold), 2.057 (ss_hot), 0.529 (ff_cold) | missed at the ss corners, listed |
+| settling: six full-quadrant steps | at most 3.3 ns | 2.595 (tt), 3.058 (ss_cold), 3.024 (ss_hot), 1.956 (ff_cold) | met |
 | startup: supply ramp to the commanded phase | at most 100 ns | 47.7 (tt), 46.8 (ss_cold), 49.2 (ss_hot), 43.0 ns (ff_cold) | met |
-| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 7.5 to 101.8 degrees in 14 samples; 2 samples lose the carrier | missed, listed |
+| quadrature: 16 samples at tt, chosen trim | at most 1 degree | 9.0 to 87.9 degrees in 14 samples; 2 samples lose the carrier | missed, listed |
 | power at tt | at most 8 mW | 7.21 mW | met |
-| core_dnl: drawn core alone, summing node | at most 0.8 LSB | 0.508 (tt), 0.551 (ss_cold), 0.619 (ss_hot), 0.544 (ff_cold) | met (extracted layout) |
+| trim_step: carrier's mean trim step, codes 0 and 32 at trim 0 to 7 | 0.4 to 0.6 degree | 0.502 (tt), 0.533 (ss_cold), 0.542 (ss_hot), 0.529 (ff_cold) | met |
+| trim_monotonic: trim steps that do not move the carrier forward | none | none at any corner | met |
+| core_dnl: drawn core alone, summing node | at most 0.8 LSB | 0.507 (tt), 0.550 (ss_cold), 0.617 (ss_hot), 0.542 (ff_cold) | met (extracted layout) |
 | inl, agreement, logic bench, reset test, flow | | not built yet | listed in `signoff/pending` |
+
+The trim rows are the project's own: the specification gives the divider's
+trim a step of 0.5 degree and a range of +-1.75 degrees, read here in the
+carrier's fundamental, where the range is +-1.76 to +-1.90 degrees.
 
 The summing node of the drawn core holds its DNL at every corner, but at the
 slow corners its amplitude is lower than on the schematic and the DC-coupled
@@ -54,11 +59,10 @@ amplifies a code-dependent DC at the summing node; a buffer without DC gain
 brought it to 0.19 to 1.29 degrees but broke the held and settling rows at
 the slow corners, so it was not kept. The planted circuit fault (the buffer's
 line mirror drawn ten times too long) and the planted layout fault (one unit
-tail drawn 3.6 um wide) were both caught. The whole sign-off run took 256.3
-core-minutes; a second run of the same work (commit e9f0df8, which changed only
-documents, 30.3 minutes, SIGNOFF OPEN for the whole IP and PASS for the drawn
-core) took 198.8, at the edge of the 200 that the project aims at ("ingrot
-simulation rate", section 3).
+tail drawn 3.6 um wide) were both caught. The whole sign-off run took 358.4
+core-minutes, under the cap of 360 but far over the 200 that the project aims
+at; the benches that the run of commit e9f0df8 also ran took 1.6 to 1.9 times
+as long as there ("ingrot simulation rate", section 3).
 
 ## Set-up and use
 
