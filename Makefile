@@ -80,16 +80,16 @@ check: test
 	exit $$status
 
 # whole chain at typical, phase against code
-demo: netlist
+demo: netlist extracted
 	signoff sim signoff/ingrot.toml chain --corner tt --at segment=0,1,2,3
 	$(PYTHON) scripts/plot_chain.py build/signoff/ingrot.sim.chain/spec/chain doc/chain_phase.png "chain at tt, make demo"
 
 # Block checks of the design review, recorded in doc/block_checks.rst
 .PHONY: blocks
-blocks: netlist
+blocks: netlist extracted
 	$(PYTHON) scripts/block_checks.py
 
 # Each block's shortest testbench at the crossed corners, recorded in doc/crossed_corners.rst
 .PHONY: crossed
-crossed: netlist
+crossed: netlist extracted
 	$(PYTHON) scripts/crossed.py

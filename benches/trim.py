@@ -9,7 +9,6 @@ mean step, the smallest and largest step, the range and the reversals."""
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -18,7 +17,6 @@ import phase
 import post
 import timing
 
-HERE = Path(__file__).resolve().parent
 TRIMS = range(8)
 CODES = (0, 32)
 STOP = timing.HELD_STOP
