@@ -107,7 +107,11 @@ whole ``.ci/run`` of commit 9725579 on a clean clone with an empty HOME
 read from its run folders by ``scripts/core_minutes.py``, beside the run of
 commit e9f0df8 (started at 09:36, 30.3 minutes). The later run added the trim
 bench and scaled the divider's two trim resistors, and its other benches ran
-the same decks. A core-minute here is a minute of one ngspice process's wall
+the same decks. A second clean-clone run of the same circuits and benches
+(commit f6b3c9d, started at 21:23, 42.3 minutes) printed the same figures in
+280.9 core-minutes, with its longest run 9.1 minutes (dnl): chain 116.6,
+quadrature 49.1, dnl 34.9, trim 14.2, startup 14.8, settling 13.8, power 1.3,
+planted fault 14.0 and core 22.2. A core-minute here is a minute of one ngspice process's wall
 time, with eight runs side by side.
 
 .. list-table::
@@ -173,10 +177,11 @@ In the run of 9725579 the spec check of the whole IP took 2449 s and its
 fault 275 s, and the drawn core's configuration 397 s for its four core runs
 (its layout fault is caught by LVS, with no simulation). The benches that
 both runs ran took 1.6 to 1.9 times as long in the later run, so the count
-moves with the machine's state. The total is under the plan's cap of 360
+moves with the machine's state, as the 280.9 core-minutes of the run of
+f6b3c9d also show. The total of 358.4 is under the plan's cap of 360
 core-minutes by 1.6, and the longest run (dnl, 12.3 minutes) is under 15, but
-the aim of 200 is far off: a machine of two cores would need about three
-hours for the sign-off alone. The run table therefore stays in
+the aim of 200 is far off: a machine of two cores would need two and a half to
+three hours for the sign-off alone. The run table therefore stays in
 ``signoff/pending``. The run of commit e623a73 took 256.3 core-minutes and
 the run of commit fb5bbcd, on the schematics, 241.7 by the same count.
 

@@ -60,8 +60,9 @@ brought it to 0.19 to 1.29 degrees but broke the held and settling rows at
 the slow corners, so it was not kept. The planted circuit fault (the buffer's
 line mirror drawn ten times too long) and the planted layout fault (one unit
 tail drawn 3.6 um wide) were both caught. The whole sign-off run took 358.4
-core-minutes, under the cap of 360 but far over the 200 that the project aims
-at; the benches that the run of commit e9f0df8 also ran took 1.6 to 1.9 times
+core-minutes (280.9 in a second clean-clone run of commit f6b3c9d, which
+printed the same figures), under the cap of 360 but far over the 200 that the
+project aims at; the benches that the run of commit e9f0df8 also ran took 1.6 to 1.9 times
 as long as there ("ingrot simulation rate", section 3).
 
 ## Set-up and use
