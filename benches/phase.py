@@ -3,9 +3,13 @@
 # ---------------------------------------------------------------------------
 """Phase measurements shared by the testbenches' post scripts.
 
-Phase is the time of the output's rising crossing of vdd/2 against the
-bench's 5 GHz source, as a fraction of the 400 ps carrier period. A later
-edge is a larger phase, so the ideal phase of code c is c x 2.8125 degrees.
+Phase is the phase of the output's fundamental at 2.5 GHz over whole
+carrier periods, against the bench's 5 GHz source, placed so that a square
+wave of 50 % duty reads the time of its rising crossing of vdd/2 as a
+fraction of the 400 ps carrier period. A later carrier is a larger phase, so
+the ideal phase of code c is c x 2.8125 degrees. Settling and start-up follow
+the carrier edge by edge, both edges for settling and the rising one for
+start-up.
 """
 
 import math
@@ -114,8 +118,13 @@ def fundamental(time, value, level, start, stop, period=CARRIER_PERIOD):
     The phase is that of the fundamental, placed so that a square wave of
     50 % duty reads the phase of its rising edge, and a later carrier reads a
     larger phase. A DC or duty change moves the rising and falling edges apart
-    and leaves it in place. Every period of the window must hold exactly one
-    rising and one falling crossing of level.
+    and leaves it in place. Every carrier period of the window must hold
+    exactly one rising and one falling crossing of level: the crossings
+    alternate, each lies 0.75 to 1.25 periods after the one before of its
+    kind, and each end of the window lies within 1.05 periods of a crossing
+    of either kind. Periods are counted from the carrier's own crossings, so
+    an edge that a slowly moving carrier carries across a period boundary of
+    the window does not fail the read, and a missing pulse or a glitch does.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -132,16 +141,10 @@ def fundamental(time, value, level, start, stop, period=CARRIER_PERIOD):
     t = np.concatenate(([first], time[inside], [stop]))
     v = np.concatenate(([np.interp(first, time, value)], value[inside], [np.interp(stop, time, value)]))
 
-    # one rising and one falling crossing in every period
+    # one rising and one falling crossing in every carrier period
     rises = crossings(t, v, level, True)
     falls = crossings(t, v, level, False)
-    for index in range(count):
-        low, high = first + index * period, first + (index + 1) * period
-        inside_rises = np.count_nonzero((rises >= low) & (rises < high))
-        inside_falls = np.count_nonzero((falls >= low) & (falls < high))
-        if inside_rises != 1 or inside_falls != 1:
-            raise MeasurementError(f"the period from {low * 1e9:.3f} ns holds {inside_rises} rising and "
-                                   f"{inside_falls} falling crossings of {level:.3g} V")
+    check_periods(rises, falls, first, stop, period, level)
 
     # exact integral of the piecewise-linear waveform against exp(-j w t)
     omega = 2 * np.pi / period
@@ -166,6 +169,32 @@ def fundamental(time, value, level, start, stop, period=CARRIER_PERIOD):
         high_time += stop - since
     rising_deg = circular_mean([edge_phase(when, period=period) for when in rises]) % 360.0
     return Carrier(phase_deg, 100.0 * high_time / (count * period), float(rising_deg), count)
+
+
+# a crossing of each kind lies within this many periods of each end of the window
+END_GAP = 1.05
+# and 1 +- this many periods after the one before of its kind
+PERIOD_SPREAD = 0.25
+
+
+def check_periods(rises, falls, first, stop, period, level):
+    """Fail unless every carrier period from first to stop holds one rising and one falling crossing."""
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasurementError(f"no {'rising' if len(rises) == 0 else 'falling'} crossing of {level:.3g} V "
+                               f"from {first * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    kinds = [up for _, up in sorted([(when, True) for when in rises] + [(when, False) for when in falls])]
+    if any(a == b for a, b in zip(kinds, kinds[1:])):
+        raise MeasurementError(f"the crossings of {level:.3g} V from {first * 1e9:.3f} to {stop * 1e9:.3f} ns "
+                               "do not alternate")
+    for name, times in (("rising", rises), ("falling", falls)):
+        gaps = np.diff(times) / period
+        if times[0] - first > END_GAP * period or stop - times[-1] > END_GAP * period:
+            raise MeasurementError(f"a carrier period from {first * 1e9:.3f} to {stop * 1e9:.3f} ns "
+                                   f"holds no {name} crossing of {level:.3g} V")
+        odd = np.nonzero(np.abs(gaps - 1.0) > PERIOD_SPREAD)[0]
+        if len(odd):
+            raise MeasurementError(f"{name} crossings of {level:.3g} V at {times[odd[0]] * 1e9:.3f} and "
+                                   f"{times[odd[0] + 1] * 1e9:.3f} ns lie {gaps[odd[0]]:.2f} periods apart")
 
 
 # Phase arithmetic

@@ -28,11 +28,13 @@ STATE_SAMPLE = 260e-12
 STATE_FIRST = +1
 # a latch that holds its state shows at least this much of it at a sample
 STATE_LEVEL = 0.05
-# a held code is read from the rising edges of the last 0.8 ns of its run
+# a held code is read over the last two carrier periods of its run
 PHASE_WINDOW = 0.8e-9
-# A slot's last rising edge may fall a little more than one carrier period
-# before its end when the next edge lands on the end itself.
-EDGE_MARGIN = 10e-12
+# A chain slot is read over its last two carrier periods, from 3.19 ns after
+# its sampling edge, where the settling bench finds every corner settled;
+# three periods would start at 2.79 ns, inside the 3.3 ns that the settling
+# row allows, and read a carrier that may still move.
+SLOT_WINDOW = 0.8e-9
 # start-up counts once the carrier has held for this long
 START_HOLD = 20e-9
 
@@ -78,12 +80,9 @@ def logic_acted(wave, vdd, checks):
     return len(checks)
 
 
-def slot_last_edge(edges, stop):
-    """The last rising edge at or before stop, which must lie in the last carrier period."""
-    last = phase.last_edge(edges, stop)
-    if last < stop - phase.CARRIER_PERIOD - EDGE_MARGIN:
-        raise MeasurementError("no rising edge in the last carrier period")
-    return last
+def carrier(wave, vdd, start, stop):
+    """The output's fundamental, duty and rising-edge phase over the whole periods from start to stop."""
+    return phase.fundamental(wave["time"], wave[OUT], vdd / 2, start, stop)
 
 
 def rising(wave, vdd, **window):
@@ -110,24 +109,33 @@ def chain(folder, vdd, segment):
     slot_end = [timing.edge(timing.FIRST_SAMPLE + 2 + slot, timing.CHAIN_PERIOD) for slot in range(32)]
     logic_acted(wave, vdd, [(stop - 0.1e-9, timing.chain_code(32 * segment + slot))
                             for slot, stop in enumerate(slot_end)])
-    edges = rising(wave, vdd)
-    phases, codes, swings = [], [], []
+    reads, codes, swings = [], [], []
     for slot, stop in enumerate(slot_end):
         try:
-            last = slot_last_edge(edges, stop)
+            reads.append(carrier(wave, vdd, stop - SLOT_WINDOW, stop))
         except MeasurementError as error:
             raise MeasurementError(f"slot {slot}: {error}") from None
-        phases.append(phase.edge_phase(last))
         codes.append(timing.chain_code(32 * segment + slot))
         swings.append(swing_pct(wave, vdd, stop - 1e-9, stop))
-    deviation = phase.deviations(phases, codes) / LSB_DEG
-    for slot, (code, degrees, error, swing) in enumerate(zip(codes, phases, deviation, swings)):
-        print(f"slot {slot:2d} code {code:3d} phase {degrees:8.3f} deg error {error:+.3f} LSB swing {swing:.1f} %")
+    deviation = phase.deviations([read.phase_deg for read in reads], codes) / LSB_DEG
+    rising_deviation = phase.deviations([read.rising_deg for read in reads], codes) / LSB_DEG
+    for slot, (code, read, error, rising_error, swing) in enumerate(
+            zip(codes, reads, deviation, rising_deviation, swings)):
+        print(f"slot {slot:2d} code {code:3d} {read} error {error:+.3f} LSB "
+              f"(rising edge {rising_error:+.3f} LSB) swing {swing:.1f} %")
+    print(f"rising-edge phase error {np.max(np.abs(rising_deviation)):.4f} LSB, not judged")
     print(f"phase_error_lsb = {np.max(np.abs(deviation)):.4f}")
     print(f"swing_pct = {min(swings):.3f}")
 
 
-def held_phase(wave, vdd, window=PHASE_WINDOW):
+def held_carrier(wave, vdd, window=PHASE_WINDOW):
+    """The carrier over the last window of a held-code run."""
+    divider_state(wave)
+    stop = wave["time"][-1]
+    return carrier(wave, vdd, stop - window, stop)
+
+
+def held_rising(wave, vdd, window=PHASE_WINDOW):
     """Circular mean phase of the rising edges in the last window of a held-code run."""
     divider_state(wave)
     stop = wave["time"][-1]
@@ -138,15 +146,19 @@ def held_phase(wave, vdd, window=PHASE_WINDOW):
 
 
 def dnl(folder, vdd, codes=range(33)):
-    phases = []
+    reads = []
     for code in codes:
         try:
-            phases.append(held_phase(phase.read_wrdata(folder / f"dnl_{code}.txt", [OUT, Q_P, Q_N]), vdd))
+            reads.append(held_carrier(phase.read_wrdata(folder / f"dnl_{code}.txt", [OUT, Q_P, Q_N]), vdd))
         except MeasurementError as error:
             raise MeasurementError(f"code {code}: {error}") from None
+    phases = [read.phase_deg for read in reads]
+    risings = [read.rising_deg for read in reads]
     steps = phase.wrap(np.diff(phases)) / LSB_DEG
-    for code, degrees, step in zip(codes, phases, [np.nan, *steps]):
-        print(f"code {code:3d} phase {degrees:8.3f} deg step {step:+.3f} LSB")
+    rising_steps = phase.wrap(np.diff(risings)) / LSB_DEG
+    for code, read, step, rising_step in zip(codes, reads, [np.nan, *steps], [np.nan, *rising_steps]):
+        print(f"code {code:3d} {read} step {step:+.3f} LSB (rising edge {rising_step:+.3f} LSB)")
+    print(f"rising-edge dnl {phase.dnl_lsb(risings):.4f} LSB, not judged")
     print(f"dnl_lsb = {phase.dnl_lsb(phases):.4f}")
 
 
@@ -195,7 +207,7 @@ def startup(folder, vdd, code, hold=START_HOLD):
     settled = phase.read_wrdata(folder / "startup_settled.txt", [OUT, Q_P, Q_N, *LINES])
     stop = settled["time"][-1]
     logic_acted(settled, vdd, [(stop, code)])
-    target = 2 * held_phase(settled, vdd, window=1.2e-9)
+    target = 2 * held_rising(settled, vdd, window=1.2e-9)
     # modulo 180 degrees: a supply ramp may leave the divider in either state
     ramp = phase.read_wrdata(folder / "startup_ramp.txt", [OUT, *LINES])
     logic_acted(ramp, vdd, [(ramp["time"][-1], code)])

@@ -213,3 +213,10 @@ gave them.
      - minor
      - Trim resistors at 0.70 times.
      - rows ``trim_step`` and ``trim_monotonic``
+   * - R15
+     - Read at the output's rising edge, a code-dependent duty counted as
+       phase: dnl 2.521 LSB at ss_cold, run of 9725579.
+     - serious
+     - Phase read from the carrier's fundamental; duty and rising edge
+       printed beside.
+     - rows ``dnl`` and ``function``; ``tests/test_post.py``

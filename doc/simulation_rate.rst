@@ -65,16 +65,18 @@ circuit with XSPICE devices (failure note "xspice_trtol").
 2. Length of a held-code run
 ============================
 
-A held code's phase is the mean of its rising edges in the last 0.8 ns of its
-run. At tt, code 16, trap at 4 ps, the window ending at 3, 3.5 and 4 ns read
--0.015, +0.012 and +0.016 LSB from the window ending at 8 ns, and at ss_cold
-+0.534, -0.003 and -0.024 LSB (``benches/blocks/interp_hold.sp``, tag
-``_final``, after the buffer's and the interpolator's tail lines were given
-diodes of their own, notes "buffer_tail_line" and "interp_tail_line"). At
-ss_cold the carrier's first lobe holds the limiters until about 1.2 ns, so a
-3 ns run is too short there. The dnl and quadrature benches run 3.5 ns a
-code, and the dnl bench runs its 33 codes in one ngspice process. The check
-of ``scripts/accuracy.py`` for that length is in section 1.
+The dnl bench reads a held code's phase from the carrier's fundamental over
+the last 0.8 ns (two carrier periods) of its run. Read from the mean of the
+rising edges in that window, at tt, code 16, trap at 4 ps, the window ending
+at 3, 3.5 and 4 ns read -0.015, +0.012 and +0.016 LSB from the window ending
+at 8 ns, and at ss_cold +0.534, -0.003 and -0.024 LSB
+(``benches/blocks/interp_hold.sp``, tag ``_final``, after the buffer's and
+the interpolator's tail lines were given diodes of their own, notes
+"buffer_tail_line" and "interp_tail_line"). At ss_cold the carrier's first
+lobe holds the limiters until about 1.2 ns, so a 3 ns run is too short
+there. The dnl and quadrature benches run 3.5 ns a code, and the dnl bench
+runs its 33 codes in one ngspice process. The check of
+``scripts/accuracy.py`` for that length is in section 1.
 
 The trim bench runs codes 0 and 32 at its eight trim codes in one process,
 3.5 ns each, and reads the fundamental over the last three carrier periods.

@@ -109,7 +109,7 @@ def simulate(name, text, corner):
 
 
 def held_phase(folder, vdd):
-    return post.held_phase(phase.read_wrdata(folder / "held.txt", [post.OUT, post.Q_P, post.Q_N]), vdd)
+    return post.held_rising(phase.read_wrdata(folder / "held.txt", [post.OUT, post.Q_P, post.Q_N]), vdd)
 
 
 def chain_phases(folder, vdd):

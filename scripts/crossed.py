@@ -158,7 +158,7 @@ def held_figures(folder, vdd):
     for code in HELD_CODES:
         wave = phase.read_wrdata(folder / f"held_{code}.txt", [post.OUT, *core.COLUMNS])
         stop = wave["time"][-1]
-        out.append(post.held_phase(wave, vdd))
+        out.append(post.held_rising(wave, vdd))
         summed.append(core.summing_phase(wave))
         swings.append(post.swing_pct(wave, vdd, stop - post.PHASE_WINDOW, stop))
         # duty in the window where the phase is read, not settled at the slow corners

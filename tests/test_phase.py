@@ -131,6 +131,25 @@ def test_missing_pulse_fails():
         phase.fundamental(*pulses(100e-12, 200e-12, missing=2.9e-9), 0.6, 2.3e-9, 3.5e-9)
 
 
+def test_edge_carried_across_the_window_end_reads():
+    # A carrier of 400.3 ps period whose rising edge lands 0.2 ps after the
+    # window's end: the window's last 400 ps holds no rising edge, as in the
+    # chain at ss_cold, yet every period of the carrier holds one.
+    stop, slow = 3.5e-9, 400.3e-12
+    time = np.arange(0.0, 4e-9, 0.5e-12)
+    offset = (time - (stop + 0.2e-12) - slow / 4 + slow / 2) % slow - slow / 2
+    out = 1.2 * np.clip((slow / 4 - np.abs(offset)) / 30e-12 + 0.5, 0, 1)
+    read = phase.fundamental(time, out, 0.6, stop - 1.2e-9, stop)
+    assert read.duty_pct == pytest.approx(50.0, abs=0.2)
+    assert read.periods == 3
+
+
+@pytest.mark.parametrize("missing", [2.35e-9, 3.45e-9])
+def test_missing_first_or_last_pulse_fails(missing):
+    with pytest.raises(MeasurementError):
+        phase.fundamental(*pulses(missing, 200e-12, missing=missing), 0.6, 2.3e-9, 3.5e-9)
+
+
 def test_extra_crossing_fails():
     time, out = pulses(100e-12, 200e-12)
     glitch = np.abs(time - 3.0e-9) < 10e-12

@@ -18,6 +18,7 @@ from phase import MeasurementError  # noqa: E402
 
 VDD = 1.2
 STEP = 2e-12
+PERIOD = 400e-12
 
 
 def divider_columns(time):
@@ -32,6 +33,24 @@ def carrier(time, delays, changes):
         delay[time >= change] = value
     wave = np.clip(4 * np.sin(2 * np.pi * (time - delay) / 400e-12), -1.0, 1.0)
     return VDD / 2 * (1 + wave)
+
+
+def pulse_train(time, centres, duties, changes, edge=30e-12):
+    """Trapezoids high for duties[k] of the period at vdd/2, centred at
+    centres[k] + n x 400 ps from changes[k] on; a carrier of 50 % duty
+    centred at T/4 + d has its rising edge at d."""
+    centre = np.full_like(time, centres[0])
+    width = np.full_like(time, duties[0] * PERIOD)
+    for change, at, duty in zip(changes[1:], centres[1:], duties[1:]):
+        centre[time >= change] = at
+        width[time >= change] = duty * PERIOD
+    offset = (time - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+    return VDD * np.clip((width / 2 - np.abs(offset)) / edge + 0.5, 0.0, 1.0)
+
+
+def slow_corner_duty(code, sign=+1):
+    """Duty that drifts by 4.5 % over each quadrant and jumps back at its end, as at ss_cold."""
+    return 0.5 + 0.0225 + sign * (0.0225 - 0.045 * (code % 32) / 31)
 
 
 def line_columns(time, codes, changes):
@@ -52,7 +71,7 @@ def write(path, time, columns):
                header="time " + " ".join(names), comments="")
 
 
-def chain_files(folder, segment, error_code=None, error_ps=0.0, stale_slot=None):
+def chain_files(folder, segment, error_code=None, error_ps=0.0, stale_slot=None, duty_sign=0):
     time = np.arange(0.0, timing.edge(timing.FIRST_SAMPLE + 33, timing.CHAIN_PERIOD) + 0.05e-9, STEP)
     codes = [timing.chain_code(32 * segment + slot) for slot in range(-1, 32)]
     changes = [0.0] + [timing.edge(timing.FIRST_SAMPLE + index, timing.CHAIN_PERIOD) + 0.7e-9
@@ -61,8 +80,12 @@ def chain_files(folder, segment, error_code=None, error_ps=0.0, stale_slot=None)
     line_codes = list(codes)
     if stale_slot is not None:
         line_codes[stale_slot + 1] = line_codes[stale_slot]
-    columns = {post.OUT: carrier(time, delays, changes), **divider_columns(time),
-               **line_columns(time, line_codes, changes)}
+    if duty_sign:
+        out = pulse_train(time, [delay + PERIOD / 4 for delay in delays],
+                          [slow_corner_duty(code, duty_sign) for code in codes], changes)
+    else:
+        out = carrier(time, delays, changes)
+    columns = {post.OUT: out, **divider_columns(time), **line_columns(time, line_codes, changes)}
     write(folder / "chain.txt", time, columns)
 
 
@@ -87,13 +110,23 @@ def test_chain_sees_one_late_code(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["phase_error_lsb"] == pytest.approx(1.28 * 31 / 32, abs=0.03)
 
 
-def test_slot_edge_just_over_a_period_before_the_end():
-    # the next edge lands 0.3 ps after the slot's end, so the last one lies
-    # 400.3 ps before it, as in a chain run at ss_cold
-    stop = 16.15e-9
-    assert post.slot_last_edge([stop - 800.3e-12, stop - 400.3e-12, stop + 0.3e-12], stop) == stop - 400.3e-12
-    with pytest.raises(MeasurementError, match="last carrier period"):
-        post.slot_last_edge([stop - 900e-12, stop + 0.3e-12], stop)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_chain_reads_the_fundamental_through_a_duty_change(tmp_path, capsys, sign):
+    # the rising edges move by up to 9 ps with the duty; the centres are on time
+    chain_files(tmp_path, segment=2, duty_sign=sign)
+    post.chain(tmp_path, VDD, 2)
+    out = capsys.readouterr().out
+    assert figures(out)["phase_error_lsb"] == pytest.approx(0.0, abs=0.02)
+    rising = float(out.split("rising-edge phase error ")[1].split()[0])
+    assert rising > 1.0
+    assert "duty  54.5 %" in out and "duty  50.0 %" in out
+
+
+def test_chain_sees_one_late_code_through_a_duty_change(tmp_path, capsys):
+    code = timing.chain_code(32 + 5)
+    chain_files(tmp_path, segment=1, error_code=code, error_ps=4.0, duty_sign=+1)
+    post.chain(tmp_path, VDD, 1)
+    assert figures(capsys.readouterr().out)["phase_error_lsb"] == pytest.approx(1.28 * 31 / 32, abs=0.03)
 
 
 def test_chain_with_a_missing_pulse_fails(tmp_path):
@@ -156,17 +189,61 @@ def test_lost_carrier_reads_its_whole_hold(tmp_path, capsys):
     assert "has not settled" in out
 
 
-def test_dnl_of_held_codes(tmp_path, capsys):
+def dnl_files(folder, late_code=None, late_ps=0.0, duty_sign=0):
     time = np.arange(0.0, 3e-9, STEP)
     for code in range(33):
-        delay = code / 128 * 400e-12 + (1.5e-12 if code == 9 else 0.0)
-        write(tmp_path / f"dnl_{code}.txt", time,
-              {post.OUT: carrier(time, [delay], [0.0]), **divider_columns(time)})
+        delay = code / 128 * PERIOD + (late_ps * 1e-12 if code == late_code else 0.0)
+        if duty_sign:
+            out = pulse_train(time, [delay + PERIOD / 4], [slow_corner_duty(code, duty_sign)], [0.0])
+        else:
+            out = carrier(time, [delay], [0.0])
+        write(folder / f"dnl_{code}.txt", time, {post.OUT: out, **divider_columns(time)})
+
+
+def test_dnl_of_held_codes(tmp_path, capsys):
+    dnl_files(tmp_path, late_code=9, late_ps=1.5)
     post.dnl(tmp_path, VDD)
     # code 9 is 0.48 LSB late, so the steps into and out of it are off by that much
     assert figures(capsys.readouterr().out)["dnl_lsb"] == pytest.approx(0.48, abs=0.02)
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_dnl_reads_the_fundamental_through_a_duty_change(tmp_path, capsys, sign):
+    # From code 31 to 32 the duty jumps by 4.5 %, so the rising edge steps
+    # by 3.125 - sign x 9 ps, 1.9 LSB back or 3.9 LSB on; the centre steps by 1 LSB.
+    dnl_files(tmp_path, duty_sign=sign)
+    post.dnl(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out)["dnl_lsb"] == pytest.approx(0.0, abs=0.02)
+    rising = float(out.split("rising-edge dnl ")[1].split()[0])
+    assert rising == pytest.approx(9 / 3.125, abs=0.05)
+    assert ("duty  54.5 %" if sign > 0 else "duty  50.0 %") in out.splitlines()[0]
+
+
+def test_dnl_sees_one_late_code_through_a_duty_change(tmp_path, capsys):
+    dnl_files(tmp_path, late_code=20, late_ps=1.5, duty_sign=-1)
+    post.dnl(tmp_path, VDD)
+    assert figures(capsys.readouterr().out)["dnl_lsb"] == pytest.approx(0.48, abs=0.02)
+
+
 def test_dnl_with_a_missing_code_fails(tmp_path):
     with pytest.raises(MeasurementError, match="code 0"):
+        post.dnl(tmp_path, VDD)
+
+
+def test_dnl_with_a_missing_pulse_fails(tmp_path):
+    dnl_files(tmp_path, duty_sign=+1)
+    wave = phase.read_wrdata(tmp_path / "dnl_7.txt", [post.OUT, post.Q_P, post.Q_N])
+    wave[post.OUT][wave["time"] > 2.5e-9] = 0.0
+    write(tmp_path / "dnl_7.txt", wave["time"], {name: wave[name] for name in wave if name != "time"})
+    with pytest.raises(MeasurementError, match="code 7"):
+        post.dnl(tmp_path, VDD)
+
+
+def test_dnl_with_a_garbled_file_fails(tmp_path):
+    dnl_files(tmp_path)
+    lines = (tmp_path / "dnl_12.txt").read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    (tmp_path / "dnl_12.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="code 12: .*not all numbers"):
         post.dnl(tmp_path, VDD)

@@ -21,7 +21,9 @@ edge within exactly one carrier period.
 Fix
 ---
 
-The check allows 10 ps beyond one carrier period (``slot_last_edge`` in
-``benches/post.py``), which still fails a slot that has lost a pulse, and
-``tests/test_post.py`` holds both cases. Read again from the same waveform,
-the segment gives 0.973 LSB.
+The chain reads each slot's fundamental over its last two carrier periods
+(``phase.fundamental``), which counts the carrier's periods from its own
+crossings, so an edge that a slowly moving carrier carries across the slot's
+end does not fail the read, while a lost pulse or a glitch does.
+``tests/test_phase.py`` holds an edge 0.2 ps beyond the window's end and
+lost pulses at either end of the window.

@@ -1,31 +1,41 @@
-==========================================
-Slow-corner phase error on the drawn core
-==========================================
+=======================================================
+Slow-corner duty change read as phase on the drawn core
+=======================================================
 
 Symptom
 -------
 
-With the drawn core, the whole-IP function row reads up to 1.847 LSB at
-ss_cold and the dnl row 2.506 LSB at ss_cold and 2.043 LSB at ss_hot (CI run
-of commit e623a73), against 0.500 LSB for dnl on the schematic at ss_cold.
-The core bench, which measures the summing node of the same extraction,
-reads at most 0.619 LSB. At ss_cold, from code 31 to code 32 the summing
-node steps by +3.1 degrees and the output by -4.2 degrees, and the summing
-node's amplitude is 0.241 V against 0.277 V on the schematic.
+With the drawn core, the dnl row read 2.521 LSB at ss_cold and 2.057 LSB at
+ss_hot, and the function row up to 1.840 LSB at ss_cold (CI run of commit
+9725579), against 0.500 LSB for dnl on the schematic at ss_cold and at most
+0.617 LSB at the summing node in the core bench. At ss_cold, from code 31 to
+code 32, the output's rising edge stepped back by 4.2 degrees while the
+summing node stepped on by 3.1 degrees.
 
 Cause
 -----
 
-Not isolated yet. Codes 31 and 32 were held for 3.5 ns at ss_cold with the
-reduced extraction, once whole and once with parts of its wiring taken out
-(``build/blocks/w_*-ss_cold_d31`` and ``_d32``, 2026-12-21). The output step
-and the summing node's amplitude at code 31 were:
+The benches took the output's rising crossing of vdd/2 as its phase. At the
+slow corners the output's duty cycle moves with the code: in the dnl bench
+at ss_cold it falls from 54.9 % at code 0 to 50.6 % at code 31 and returns
+to 54.5 % at code 32 (``build/signoff/w19_dnl_ss_cold``, ``signoff sim`` on
+the work tree of the commit that brought this note). A duty change moves the
+rising and falling edges in opposite directions and leaves the carrier's
+fundamental in place, so the rising edge counted half of it as phase. On the
+same waveforms the fundamental steps by +1.022 LSB from code 31 to 32 and
+gives a DNL of 0.519 LSB, where the rising edge steps by -1.521 LSB and
+gives 2.521 LSB.
+
+Codes 31 and 32 were also held at ss_cold with parts of the extracted wiring
+taken out (``build/blocks/w_*-ss_cold_d31`` and ``_d32``, 2026-12-21). The
+step of the output's rising edge and the summing node's amplitude at code 31
+were:
 
 .. list-table::
    :header-rows: 1
 
    * - Netlist
-     - Output step (deg)
+     - Rising-edge step (deg)
      - Summing amplitude (V)
    * - schematic
      - +3.3
@@ -46,16 +56,17 @@ and the summing node's amplitude at code 31 were:
      - +3.2
      - 0.272
 
-The devices of the extraction behave as the schematic's, and the pair-gate
-nets' wiring (about 16 fF each, against 5 fF estimated) causes most of the
-error. They slow the drivers' edges behind their 1 kohm loads, and the
-DC-coupled limiting stages, which have little gain to spare at the slow
-corners, turn the change at the summing node into an edge shift that depends
-on the code.
+These steps are duty changes at the output, not phase. The pair-gate nets'
+wiring (about 16 fF each, against 5 fF estimated) makes most of them; how it
+reaches the duty, through the summing node's amplitude and DC and the
+DC-coupled limiting stages of the buffer, was not isolated further.
 
 Fix
 ---
 
-Open. Shorter gate tracks (or fewer shields beside them) and a driver that
-holds its edges with the measured load are the next attempts, each to be
-checked with the dnl bench at ss_cold.
+The dnl and function rows read the phase of the output's fundamental at
+2.5 GHz over whole carrier periods (``phase.fundamental``), the last two of
+each held code or chain slot, and print the duty and the rising-edge phase
+beside every phase. The circuit is unchanged. The duty stays within
+50 +- 5 % at every code of the dnl bench at the four corners (46.4 to 54.9 %
+in ``build/signoff/w19_dnl_*``).
