@@ -243,6 +243,13 @@ def failures(sections):
     return ["The runs below missed a target or gave no figures.", "", *lines, ""]
 
 
+# Every deck here, the held codes too, includes the interpolator core's
+# schematic, while the whole IP's sign-off runs the drawn core's extraction.
+CORE_NOTE = ["Every run here uses the interpolator core's schematic, not the drawn core's extraction. On",
+             "the drawn core the duty at ss_hot_bcs strays further from 50 % at the middle of a quadrant,",
+             "and the swing there is lower.", ""]
+
+
 def report(results, held, date, commit):
     title = "ingrot crossed corners"
     lines = ["=" * len(title), title, "=" * len(title), "",
@@ -253,6 +260,7 @@ def report(results, held, date, commit):
               "``scripts/blocksim.py`` (one ngspice thread, each deck's own integration settings, two",
               "processes at a time), in the run folders ``build/blocks/DECK-CORNER_crossed``. CI does",
               "not repeat these runs.", ""]
+    lines += CORE_NOTE
     lines += ["2. Blocks", "=========", ""]
     sections = []
     for bench in BENCHES:

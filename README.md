@@ -19,6 +19,13 @@ the filtered sum into a rail-to-rail edge.
  ibias ─► BIAS ─► divider, driver, unit and buffer tails
 ```
 
+## Operating conditions
+
+The figures hold for a 5 GHz sine of 0.25 V amplitude on each clock pin, common
+mode vdd - 0.25 V, through 100 ohm per side (the clock is AC-coupled inside the
+divider), and for 20 uA into `ibias` from vdd. The trim step scales inversely
+with the clock amplitude.
+
 ## Results
 
 The whole chain runs on transistors with the logic in the loop. The
@@ -38,7 +45,7 @@ core's own configuration. The design failures met on the way are described in
 | function: phase error, 128 codes | at most 1.5 LSB | worst segment 0.962 LSB at tt, 1.840 at ss_cold, 1.372 at ss_hot, 0.800 at ff_cold | missed at ss_cold, listed |
 | swing: output swing into 50 fF | at least 80 % | 105.6 to 110.1 % | met |
 | dnl: one quadrant, 33 held codes | at most 0.8 LSB | 0.540 (tt), 2.521 (ss_cold), 2.057 (ss_hot), 0.529 (ff_cold) | missed at the ss corners, listed |
-| settling: six full-quadrant steps | at most 3.3 ns | 2.595 (tt), 3.058 (ss_cold), 3.024 (ss_hot), 1.956 (ff_cold) | met |
+| settling: six full-quadrant steps | at most 3.3 ns | 2.595 (tt), 3.058 (ss_cold), 3.024 (ss_hot), 1.956 (ff_cold), with the logic's clock-to-output, clock tree included, at 0.7 ns; a slower register adds its excess to these times | met |
 | startup: supply ramp to the commanded phase | at most 100 ns | 47.7 (tt), 46.8 (ss_cold), 49.2 (ss_hot), 43.0 ns (ff_cold) | met |
 | quadrature: 16 samples at tt, chosen trim | at most 1 degree | 9.0 to 87.9 degrees in 14 samples; 2 samples lose the carrier | missed, listed |
 | power at tt | at most 8 mW | 7.21 mW | met |
