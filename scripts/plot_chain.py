@@ -15,7 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SLOT = re.compile(r"^slot\s+\d+ code\s+(\d+) phase\s+(\S+) deg error\s+(\S+) LSB swing\s+(\S+) %", re.M)
+# a slot line of post.chain: code, phase, duty, rising edge, error, rising-edge error, swing
+SLOT = re.compile(r"^slot\s+\d+ code\s+(\d+) phase\s+(\S+) deg duty\s+(\S+) % rising edge\s+(\S+) deg "
+                  r"error\s+(\S+) LSB \(rising edge\s+(\S+) LSB\) swing\s+(\S+) %", re.M)
 
 
 def main():
@@ -24,7 +26,8 @@ def main():
     folder, output, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     rows = []
     for log in sorted(folder.glob("*/post.log")):
-        rows += [(int(code), float(degrees), float(error)) for code, degrees, error, _ in SLOT.findall(log.read_text())]
+        rows += [(int(code), float(degrees), float(error))
+                 for code, degrees, _, _, error, _, _ in SLOT.findall(log.read_text())]
     codes = sorted({row[0] for row in rows})
     if codes != list(range(128)):
         sys.exit(f"plot_chain.py: {folder} holds {len(codes)} of the 128 codes")

@@ -10,8 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import phase  # noqa: E402
+import plot_chain  # noqa: E402
 import post  # noqa: E402
 import timing  # noqa: E402
 from phase import MeasurementError  # noqa: E402
@@ -127,6 +129,22 @@ def test_chain_sees_one_late_code_through_a_duty_change(tmp_path, capsys):
     chain_files(tmp_path, segment=1, error_code=code, error_ps=4.0, duty_sign=+1)
     post.chain(tmp_path, VDD, 1)
     assert figures(capsys.readouterr().out)["phase_error_lsb"] == pytest.approx(1.28 * 31 / 32, abs=0.03)
+
+
+def test_plot_reads_every_code_of_the_chain_logs(tmp_path, capsys, monkeypatch):
+    for segment in range(4):
+        folder = tmp_path / f"tt_segment_{segment}"
+        folder.mkdir()
+        chain_files(folder, segment=segment, duty_sign=+1)
+        post.chain(folder, VDD, segment)
+        (folder / "post.log").write_text(capsys.readouterr().out)
+    monkeypatch.setattr(sys, "argv", ["plot_chain.py", str(tmp_path), str(tmp_path / "chain.png"), "test"])
+    plot_chain.main()
+    assert (tmp_path / "chain.png").stat().st_size > 1000
+    # a log that lost its slot lines leaves codes out and fails
+    (tmp_path / "tt_segment_2" / "post.log").write_text("phase_error_lsb = 0.1\n")
+    with pytest.raises(SystemExit, match="96 of the 128 codes"):
+        plot_chain.main()
 
 
 def test_chain_with_a_missing_pulse_fails(tmp_path):
