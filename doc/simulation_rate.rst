@@ -104,86 +104,84 @@ against 17.6 s on the schematic and 30.2 s with Magic's own netlist of the
 first cut (462 devices) (``build/blocks/hold_*-tt_speed``, 2026-12-21).
 
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit 9725579 on a clean clone with an empty HOME
-(2026-12-21, started at 20:12, 53.5 minutes on this machine's eight cores),
+whole ``.ci/run`` of commit 30dc36c on a clean clone with an empty HOME
+(2026-12-21, started at 23:36, 50.4 minutes on this machine's eight cores),
 read from its run folders by ``scripts/core_minutes.py``, beside the run of
-commit e9f0df8 (started at 09:36, 30.3 minutes). The later run added the trim
-bench and scaled the divider's two trim resistors, and its other benches ran
-the same decks. A second clean-clone run of the same circuits and benches
-(commit f6b3c9d, started at 21:23, 42.3 minutes) printed the same figures in
-280.9 core-minutes, with its longest run 9.1 minutes (dnl): chain 116.6,
-quadrature 49.1, dnl 34.9, trim 14.2, startup 14.8, settling 13.8, power 1.3,
-planted fault 14.0 and core 22.2. A core-minute here is a minute of one ngspice process's wall
-time, with eight runs side by side.
+commit 9725579 (started at 20:12, 53.5 minutes). Both ran the same circuits
+and decks; the later run reads the dnl and chain phases in the carrier's
+fundamental. A clean-clone run of commit f6b3c9d (started at 21:23, 42.3
+minutes), on the circuits and decks of 9725579, took 280.9 core-minutes with
+its longest run 9.1 minutes (dnl). A core-minute here is a minute of one
+ngspice process's wall time, with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Core-minutes, 30dc36c
+     - Longest run (min), 30dc36c
      - Core-minutes, 9725579
-     - Longest run (min), 9725579
-     - Core-minutes, e9f0df8
    * - chain
      - 16
+     - 135.9
+     - 8.7
      - 145.1
-     - 9.5
-     - 93.2
    * - quadrature
      - 16
+     - 62.6
+     - 4.3
      - 66.4
-     - 5.1
-     - 36.1
    * - dnl
      - 4
+     - 44.5
+     - 11.5
      - 48.2
-     - 12.3
-     - 26.0
    * - trim
      - 4
+     - 17.8
+     - 4.7
      - 18.9
-     - 4.9
-     - not run
    * - settling
      - 4
      - 17.4
-     - 4.6
-     - 10.0
+     - 4.5
+     - 17.4
    * - startup
      - 4
+     - 18.0
+     - 4.7
      - 18.9
-     - 4.8
-     - 10.3
    * - power
      - 1
+     - 1.6
+     - 1.6
      - 1.5
-     - 1.5
-     - 0.9
    * - planted circuit fault (settling at four corners)
      - 4
+     - 16.7
+     - 4.3
      - 17.6
-     - 4.5
-     - 9.3
    * - core (drawn core's own configuration)
      - 4
+     - 22.9
+     - 6.0
      - 24.4
-     - 6.5
-     - 13.0
    * - Total
      - 57
-     - 358.4
+     - 337.3
      -
-     - 198.8
+     - 358.4
 
-In the run of 9725579 the spec check of the whole IP took 2449 s and its
-fault 275 s, and the drawn core's configuration 397 s for its four core runs
-(its layout fault is caught by LVS, with no simulation). The benches that
-both runs ran took 1.6 to 1.9 times as long in the later run, so the count
-moves with the machine's state, as the 280.9 core-minutes of the run of
-f6b3c9d also show. The total of 358.4 is under the plan's cap of 360
-core-minutes by 1.6, and the longest run (dnl, 12.3 minutes) is under 15, but
-the aim of 200 is far off: a machine of two cores would need two and a half to
-three hours for the sign-off alone. The run table therefore stays in
+In the run of 30dc36c the spec check of the whole IP took 2298 s and its
+fault 263 s, and the drawn core's configuration 367 s for its four core runs
+(its layout fault is caught by LVS, with no simulation). The count moves
+with the machine's state: the run of e9f0df8 took 198.8 core-minutes for the
+same benches less trim, and the benches that it shares with the run of
+9725579 took 1.6 to 1.9 times as long there. The total of 337.3 is under the
+plan's cap of 360 core-minutes, and the longest run (dnl, 11.5 minutes) is
+under 15, but the aim of 200 is far off: a machine of two cores would need
+about three hours for the sign-off alone. The run table therefore stays in
 ``signoff/pending``. The run of commit e623a73 took 256.3 core-minutes and
 the run of commit fb5bbcd, on the schematics, 241.7 by the same count.
 

@@ -67,6 +67,8 @@ Fix
 The dnl and function rows read the phase of the output's fundamental at
 2.5 GHz over whole carrier periods (``phase.fundamental``), the last two of
 each held code or chain slot, and print the duty and the rising-edge phase
-beside every phase. The circuit is unchanged. The duty stays within
-50 +- 5 % at every code of the dnl bench at the four corners (46.4 to 54.9 %
-in ``build/signoff/w19_dnl_*``).
+beside every phase. The circuit is unchanged. In the CI run of commit
+30dc36c the dnl row reads 0.514, 0.519, 0.582 and 0.522 LSB and the
+function row's worst segment 0.811, 0.821, 1.070 and 0.795 LSB at tt,
+ss_cold, ss_hot and ff_cold, and the duty stays within 46.4 to 54.9 % at
+every code of the dnl bench.
