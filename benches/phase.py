@@ -122,7 +122,7 @@ def fundamental(time, value, level, start, stop, period=CARRIER_PERIOD):
     exactly one rising and one falling crossing of level: the crossings
     alternate, each lies 0.75 to 1.25 periods after the one before of its
     kind, and each end of the window lies within 1.05 periods of a crossing
-    of either kind. Periods are counted from the carrier's own crossings, so
+    of each kind. Periods are counted from the carrier's own crossings, so
     an edge that a slowly moving carrier carries across a period boundary of
     the window does not fail the read, and a missing pulse or a glitch does.
     """
