@@ -3,7 +3,8 @@
 # crossed.py : block testbenches at the crossed corners
 # ---------------------------------------------------------------------------
 """Runs each block's shortest testbench and three held codes of the whole IP
-at every crossed corner of blocksim.py, two ngspice processes at a time, and
+at every crossed corner of blocksim.py, two ngspice processes at a time, with
+the drawn core's reduced extraction wherever a deck holds the core, and
 writes the figures and their verdicts to doc/crossed_corners.rst."""
 
 import argparse
@@ -103,15 +104,16 @@ BENCHES = [
 ]
 
 HELD_ABOUT = ("Codes 0, 16 and 32 of the dnl bench's circuit are each held for 3.5 ns from their own "
-              "operating point, and read in the last 0.8 ns as the dnl bench reads them. The steps of the "
-              "output and of the summing node are 16 LSB each when ideal.")
+              "operating point, and read in the last two carrier periods as the dnl bench reads them. The "
+              "output's steps are those of its fundamental, and its duty is read over the same periods. The "
+              "steps of the output and of the summing node are 16 LSB each when ideal.")
 HELD_FIGURES = ["out_step_0_16_lsb", "out_step_16_32_lsb", "sum_step_0_16_lsb", "sum_step_16_32_lsb",
                 "swing_min_pct", "duty_min_pct", "duty_max_pct", "latch_swing_v"]
 HELD_CHECKS = [
     ("divider state held and a carrier at every code", lambda f, vdd: True),
     ("output swing at least 80 % of vdd (specification)", lambda f, vdd: f["swing_min_pct"] >= 80.0),
     ("I latch swing in company about 0.3 V (at least 0.3 V)", lambda f, vdd: f["latch_swing_v"] >= 0.3),
-    ("duty cycle within 50 +- 5 % in the last 0.8 ns",
+    ("duty cycle within 50 +- 5 % in the last two periods",
      lambda f, vdd: f["duty_min_pct"] >= 45.0 and f["duty_max_pct"] <= 55.0),
 ]
 
@@ -131,8 +133,47 @@ def figures(log, names):
     return found
 
 
+# Core devices that block decks probe by their schematic names, found in the
+# extraction by drain and gate
+PROBED_DEVICES = {"xmdat": ("das", "ib_drv"), "xmt0": ("tail0", "tail_bias")}
+EXTRACTED = ROOT / "build" / "extracted" / "ingrot_interp_reduced.spice"
+
+
+def extracted_devices(netlist=EXTRACTED):
+    """Instance names of the extracted core's devices that stand for PROBED_DEVICES."""
+    found = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or "nmos" not in fields[5]:
+            continue
+        for device, (drain, gate) in PROBED_DEVICES.items():
+            if (fields[1], fields[2]) == (drain, gate):
+                if device in found:
+                    raise RuntimeError(f"two devices of the extraction stand for {device}")
+                found[device] = fields[0].lower()
+    missing = sorted(set(PROBED_DEVICES) - set(found))
+    if missing:
+        raise RuntimeError(f"no device of the extraction stands for {', '.join(missing)}")
+    return found
+
+
+def on_drawn_core(deck):
+    """The deck with the core's devices probed by their extracted names, or the deck
+    itself where it holds no core."""
+    text = deck.read_text()
+    if blocksim.SCHEMATIC_CORE not in text:
+        return deck, False
+    for device, name in extracted_devices().items():
+        text = text.replace(f".xinterp.{device}.", f".xinterp.{name}.")
+    copy = ROOT / "build" / "crossed" / deck.name
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return copy, True
+
+
 def run_bench(bench, corner):
-    code, log, folder = blocksim.run(ROOT / bench.deck, corner, [], TAG)
+    deck, drawn = on_drawn_core(ROOT / bench.deck)
+    code, log, folder = blocksim.run(deck, corner, [], TAG, extracted=drawn)
     checked = re.sub(LOOP_END, "", log) if bench.searches_edges else log
     if code != 0 or FAILED.search(checked):
         lines = [line for line in checked.splitlines() if FAILED.match(line)]
@@ -141,11 +182,12 @@ def run_bench(bench, corner):
 
 
 def held_deck():
-    """The dnl bench's circuit at codes 0, 16 and 32, every block from its schematic."""
+    """The dnl bench's circuit at codes 0, 16 and 32, on the drawn core."""
     saves = " ".join([post.OUT, *core.COLUMNS])
     return "\n".join([
         "ingrot held codes at a crossed corner",
-        *(f".include $ROOT/build/xschem/{cell}.sub" for cell in CELLS),
+        *(f".include $ROOT/build/xschem/{cell}.sub" for cell in CELLS if cell != "ingrot_interp"),
+        f".include {blocksim.EXTRACTED_CORE}",
         core.circuit(),
         f".save {saves}",
         f".tran 2p {timing.HELD_STOP:g} 0 4p",
@@ -158,14 +200,12 @@ def held_figures(folder, vdd):
     for code in HELD_CODES:
         wave = phase.read_wrdata(folder / f"held_{code}.txt", [post.OUT, *core.COLUMNS])
         stop = wave["time"][-1]
-        out.append(post.held_rising(wave, vdd))
+        carrier = post.held_carrier(wave, vdd)
+        print(f"crossed: {folder.name} code {code:2d} {carrier}")
+        out.append(carrier.phase_deg)
+        duties.append(carrier.duty_pct)
         summed.append(core.summing_phase(wave))
         swings.append(post.swing_pct(wave, vdd, stop - post.PHASE_WINDOW, stop))
-        # duty in the window where the phase is read, not settled at the slow corners
-        rises = post.rising(wave, vdd, start=stop - post.PHASE_WINDOW)
-        falls = post.falling(wave, vdd, start=rises[0])
-        highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
-        duties += [100.0 * high / phase.CARRIER_PERIOD for high in highs]
         last = wave["time"] >= stop - post.PHASE_WINDOW
         latch.append(np.ptp(wave[core.INPUT_P][last]))
     out_steps = phase.wrap(np.diff(out)) / phase.LSB_DEG
@@ -243,11 +283,9 @@ def failures(sections):
     return ["The runs below missed a target or gave no figures.", "", *lines, ""]
 
 
-# Every deck here, the held codes too, includes the interpolator core's
-# schematic, while the whole IP's sign-off runs the drawn core's extraction.
-CORE_NOTE = ["Every run here uses the interpolator core's schematic, not the drawn core's extraction. On",
-             "the drawn core the duty at ss_hot_bcs strays further from 50 % at the middle of a quadrant,",
-             "and the swing there is lower.", ""]
+CORE_NOTE = ["Every deck that holds the interpolator core, the held codes too, runs the drawn core's",
+             "reduced extraction, as the whole IP's sign-off does, with the other blocks from their",
+             "schematics. The divider's own bench holds no core.", ""]
 
 
 def report(results, held, date, commit):

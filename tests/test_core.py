@@ -193,6 +193,54 @@ def test_crossed_held_codes(tmp_path):
     assert found["latch_swing_v"] == pytest.approx(0.28, abs=0.005)
 
 
+def pulse(time, centre, duty, vdd):
+    """Trapezoid of 16 ps edges, its high time centred on centre + n x 400 ps."""
+    position = (time - centre) / PERIOD % 1.0
+    half, ramp = duty / 2, 0.02
+    return np.interp(position, [0.0, half - ramp, half + ramp, 1.0 - half - ramp, 1.0 - half + ramp, 1.0],
+                     [1, 1, 0, 0, 1, 1]) * vdd
+
+
+@pytest.mark.parametrize("duties", [(0.45, 0.55, 0.50), (0.55, 0.45, 0.50)])
+def test_crossed_held_codes_read_the_fundamental(tmp_path, duties):
+    vdd = 1.08
+    time = np.arange(0.0, 3.5e-9, STEP)
+    for (code, late_ps), duty in zip(((0, 0.0), (16, 2.0), (32, 0.0)), duties):
+        delay = 20e-12 + code * LSB_PS + late_ps * 1e-12
+        columns = held_columns(time, 0.0, delay)
+        columns[core.post.OUT] = pulse(time, delay + 135e-12, duty, vdd)
+        write(tmp_path / f"held_{code}.txt", time, columns)
+    found = crossed.held_figures(tmp_path, vdd)
+    # a 10 % duty change moves the rising edge by 20 ps (6.4 LSB) and leaves the fundamental
+    assert found["out_step_0_16_lsb"] == pytest.approx(16.64, abs=0.05)
+    assert found["out_step_16_32_lsb"] == pytest.approx(15.36, abs=0.05)
+    assert found["duty_min_pct"] == pytest.approx(45.0, abs=0.3)
+    assert found["duty_max_pct"] == pytest.approx(55.0, abs=0.3)
+
+
+# Core devices of the extraction
+
+def test_extracted_devices_by_drain_and_gate(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* core\n.subckt ingrot_interp vdd vss\n"
+                       "X4 tail0 tail_bias vss vss sg13_lv_nmos w=4u l=1.25u\n"
+                       "X7 tail1 tail_bias vss vss sg13_lv_nmos w=4u l=1.25u\n"
+                       "X9 das an gap vss sg13_lv_nmos w=2u l=0.13u\n"
+                       "X31 das ib_drv vss vss sg13_lv_nmos w=16u l=1u m=14\n.ends\n")
+    assert crossed.extracted_devices(netlist) == {"xmdat": "x31", "xmt0": "x4"}
+
+
+def test_extracted_devices_missing_or_doubled_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("X4 tail0 tail_bias vss vss sg13_lv_nmos w=4u\n")
+    with pytest.raises(RuntimeError, match="xmdat"):
+        crossed.extracted_devices(netlist)
+    netlist.write_text("X4 tail0 tail_bias vss vss sg13_lv_nmos w=4u\nX5 tail0 tail_bias vss vss sg13_lv_nmos w=4u\n"
+                       "X31 das ib_drv vss vss sg13_lv_nmos w=16u\n")
+    with pytest.raises(RuntimeError, match="two devices"):
+        crossed.extracted_devices(netlist)
+
+
 def test_crossed_held_code_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         crossed.held_figures(tmp_path, 1.2)
