@@ -2,9 +2,7 @@
 ingrot crossed corners
 ======================
 
-.. This file is written by scripts/crossed.py; edit that script, not this file. The words
-   "before the interpolator core was drawn" in section 1 were added after its run on the
-   work tree of commit a8004e7, and a rerun drops them.
+.. This file is written by scripts/crossed.py; edit that script, not this file.
 
 1. Corners
 ==========
@@ -48,14 +46,14 @@ corners count as closed. The locked corners stay as they are.
      - -40
      - wcs, wcs
 
-Each block's shortest testbench was run on 2026-12-21, on the work tree of commit a8004e7 (with local changes), before the interpolator core was drawn, with
+Each block's shortest testbench was run on 2026-12-22, on the work tree of commit d6f22c0, with
 ``scripts/blocksim.py`` (one ngspice thread, each deck's own integration settings, two
 processes at a time), in the run folders ``build/blocks/DECK-CORNER_crossed``. CI does
 not repeat these runs.
 
-Every run here uses the interpolator core's schematic, not the drawn core's extraction. On
-the drawn core the duty at ss_hot_bcs strays further from 50 % at the middle of a quadrant,
-and the swing there is lower.
+Every deck that holds the interpolator core, the held codes too, runs the drawn core's
+reduced extraction, as the whole IP's sign-off does, with the other blocks from their
+schematics. The divider's own bench holds no core.
 
 2. Blocks
 =========
@@ -82,23 +80,23 @@ The table gives the figures of ``benches/blocks/div2_tb.sp`` and their verdicts.
      - 1
      - 1
    * - i_swing
-     - 0.417
-     - 0.3074
-     - 0.3092
-     - 0.2886
-     - 0.442
+     - 0.4165
+     - 0.3065
+     - 0.3085
+     - 0.2877
+     - 0.4414
    * - q_swing
-     - 0.4168
-     - 0.3075
-     - 0.3091
-     - 0.2887
-     - 0.4419
+     - 0.4164
+     - 0.3066
+     - 0.3085
+     - 0.2878
+     - 0.4414
    * - lag_deg
-     - 89.67
-     - 89.69
-     - 89.68
-     - 89.65
-     - 89.67
+     - 89.76
+     - 89.77
+     - 89.77
+     - 89.75
+     - 89.75
    * - i_duty
      - 0.5
      - 0.5
@@ -106,35 +104,35 @@ The table gives the figures of ``benches/blocks/div2_tb.sp`` and their verdicts.
      - 0.5
      - 0.5
    * - vds_clock_m
-     - 0.07115
-     - 0.06643
-     - 0.05644
-     - 0.06313
-     - 0.07638
+     - 0.07001
+     - 0.06553
+     - 0.05549
+     - 0.06209
+     - 0.07524
    * - vds_tail_m
-     - 0.3463
-     - 0.3076
-     - 0.1944
-     - 0.2261
-     - 0.4158
+     - 0.3478
+     - 0.3088
+     - 0.1958
+     - 0.2275
+     - 0.4172
    * - vds_clock_s
-     - 0.05538
-     - 0.05217
-     - 0.04486
-     - 0.04995
-     - 0.05893
+     - 0.05451
+     - 0.05148
+     - 0.04412
+     - 0.04914
+     - 0.05806
    * - vds_tail_s
-     - 0.3408
-     - 0.3005
-     - 0.1895
-     - 0.2209
-     - 0.4092
+     - 0.3421
+     - 0.3017
+     - 0.1907
+     - 0.2222
+     - 0.4105
    * - tail_vdsat
      - 0.1249
      - 0.1809
      - 0.1248
      - 0.1807
-     - 0.1256
+     - 0.1255
    * - state held at the first clock edge
      - pass
      - pass
@@ -176,53 +174,53 @@ The table gives the figures of ``benches/blocks/sel_tb.sp`` and their verdicts.
      - ss_hot_bcs
      - ff_cold_wcs
    * - straight_i_ps
-     - 13.51
-     - 13.81
-     - 18.31
-     - 19.67
-     - 10.23
+     - 13.27
+     - 13.68
+     - 18.17
+     - 19.64
+     - 9.96
    * - crossed_i_ps
-     - 13.51
-     - 13.81
-     - 18.31
-     - 19.67
-     - 10.23
+     - 13.27
+     - 13.68
+     - 18.17
+     - 19.64
+     - 9.96
    * - mismatch_i_deg
-     - 0
      - 0.00045
-     - 0.00045
-     - 0.00063
-     - 0.00072
-   * - mismatch_q_deg
      - 0.00018
-     - 0
+     - 0.00072
      - 0.00045
-     - 0.00045
      - 0
+   * - mismatch_q_deg
+     - 0.00045
+     - 0.00018
+     - 0.00063
+     - 0.00045
+     - 0.00018
    * - gap_i_ps
-     - 57.02
-     - 63.27
-     - 99.55
-     - 95.58
-     - 41.05
+     - 56.97
+     - 63.22
+     - 99.52
+     - 95.53
+     - 40.99
    * - gap_q_ps
-     - 57.74
-     - 63.51
-     - 99.67
-     - 95.68
-     - 41.82
+     - 57.69
+     - 63.47
+     - 99.64
+     - 95.64
+     - 41.79
    * - gate_high_min_i
      - 1.146
-     - 0.9234
-     - 0.9845
-     - 0.9555
+     - 0.9236
+     - 0.984
+     - 0.955
      - 1.126
    * - gate_high_min_q
-     - 1.144
-     - 0.9239
-     - 0.9776
-     - 0.9487
-     - 1.128
+     - 1.143
+     - 0.9236
+     - 0.9771
+     - 0.9482
+     - 1.127
    * - straight and crossed paths within 0.1 deg
      - pass
      - pass
@@ -252,41 +250,41 @@ The table gives the figures of ``benches/blocks/interp_tb.sp`` and their verdict
      - ss_hot_bcs
      - ff_cold_wcs
    * - tail0_min
-     - 0.2821
-     - 0.2176
-     - 0.1452
-     - 0.1651
-     - 0.323
+     - 0.274
+     - 0.2146
+     - 0.1423
+     - 0.1631
+     - 0.3158
    * - tail63_min
-     - 0.2841
-     - 0.2187
-     - 0.1458
-     - 0.1655
-     - 0.3262
+     - 0.2763
+     - 0.2161
+     - 0.1434
+     - 0.1639
+     - 0.319
    * - tail_vdsat
-     - 0.1491
-     - 0.2136
-     - 0.1445
-     - 0.2102
-     - 0.152
+     - 0.1492
+     - 0.2137
+     - 0.1443
+     - 0.21
+     - 0.1523
    * - source_a_min
-     - 0.2993
-     - 0.2385
-     - 0.1623
-     - 0.1844
-     - 0.3415
+     - 0.2913
+     - 0.2359
+     - 0.1597
+     - 0.1828
+     - 0.3343
    * - source_b_min
-     - 0.2972
-     - 0.2373
-     - 0.1616
-     - 0.1841
-     - 0.3383
+     - 0.2889
+     - 0.2343
+     - 0.1586
+     - 0.182
+     - 0.331
    * - driver_vds_min
-     - 0.2964
-     - 0.2399
-     - 0.1599
-     - 0.1805
-     - 0.3395
+     - 0.2983
+     - 0.2409
+     - 0.1607
+     - 0.1809
+     - 0.3419
    * - driver_vdsat
      - 0.1348
      - 0.1949
@@ -294,21 +292,21 @@ The table gives the figures of ``benches/blocks/interp_tb.sp`` and their verdict
      - 0.1921
      - 0.1374
    * - driver_tail_ua
-     - 703.6
-     - 726.6
-     - 593.9
-     - 628.9
-     - 803.1
+     - 700.5
+     - 725.1
+     - 592.1
+     - 627.4
+     - 801.7
    * - gate_high
-     - 1.226
-     - 0.9337
-     - 0.979
-     - 0.929
-     - 1.216
+     - 1.199
+     - 0.9207
+     - 0.9656
+     - 0.9168
+     - 1.19
    * - unit tails at or above vdsat over the period
      - pass
      - pass
-     - pass
+     - FAIL
      - FAIL
      - pass
    * - driver tails at or above vdsat over the period
@@ -334,23 +332,23 @@ The table gives the figures of ``benches/blocks/buf_step.sp`` and their verdicts
      - ss_hot_bcs
      - ff_cold_wcs
    * - edge_at_target_ns
-     - 3.612
-     - 3.565
-     - 3.653
-     - 3.64
-     - 3.552
+     - 3.628
+     - 3.579
+     - 3.669
+     - 3.648
+     - 3.566
    * - error_at_target_lsb
-     - 0.0112
-     - 0.0096
-     - 0.0192
+     - 0.0232
      - 0.0128
-     - 0.008
+     - 0.024
+     - 0.024
+     - 0.0192
    * - settle_1lsb_ns
-     - 2.409
-     - 1.693
-     - 2.457
-     - 2.447
-     - 1.961
+     - 2.424
+     - 1.26
+     - 2.282
+     - 2.458
+     - 1.985
    * - within 0.1 LSB 3.3 ns after the sampling edge
      - pass
      - pass
@@ -382,42 +380,42 @@ The table gives the figures of ``benches/blocks/interp_ramp.sp`` and their verdi
    * - input_ns
      - 43.6
      - 46
-     - 37.2
+     - 37.6
      - 44
-     - 43.6
+     - 44
    * - line_ns
-     - 46
-     - 48.8
-     - 40.4
+     - 46.4
+     - 49.2
+     - 40.8
      - 47.2
      - 46.4
    * - line_fine_ns
      - 54
-     - 55.6
-     - 49.6
-     - 54.8
+     - 56
+     - 50
+     - 55.2
      - 54
    * - divide_ns
-     - 14.4
-     - 23.2
-     - 26
-     - 36.8
-     - 12.4
-   * - carrier_ns
-     - 15.2
+     - 13.2
+     - 20.8
      - 24
-     - 26.4
-     - 37.2
-     - 13.6
+     - 32
+     - 11.2
+   * - carrier_ns
+     - 14
+     - 20.8
+     - 25.2
+     - 32.8
+     - 13.2
    * - phase_ns
-     - 45.2
-     - 43.6
-     - 38.4
-     - 38
      - 45.6
+     - 43.6
+     - 39.2
+     - 33.6
+     - 46
    * - unit-tail line within 2 mV 40 ns after vdd passes 90 %
      - pass
-     - pass
+     - FAIL
      - pass
      - pass
      - pass
@@ -434,7 +432,7 @@ The table gives the figures of ``benches/blocks/interp_ramp.sp`` and their verdi
 Held codes
 ----------
 
-Codes 0, 16 and 32 of the dnl bench's circuit are each held for 3.5 ns from their own operating point, and read in the last 0.8 ns as the dnl bench reads them. The steps of the output and of the summing node are 16 LSB each when ideal.
+Codes 0, 16 and 32 of the dnl bench's circuit are each held for 3.5 ns from their own operating point, and read in the last two carrier periods as the dnl bench reads them. The output's steps are those of its fundamental, and its duty is read over the same periods. The steps of the output and of the summing node are 16 LSB each when ideal.
 The table gives the figures of ``build/crossed/ip_held.sp`` and their verdicts.
 
 .. list-table::
@@ -447,53 +445,53 @@ The table gives the figures of ``build/crossed/ip_held.sp`` and their verdicts.
      - ss_hot_bcs
      - ff_cold_wcs
    * - out_step_0_16_lsb
-     - 16.79
-     - 16.73
-     - 16.16
-     - 14.86
-     - 16.93
+     - 16.9
+     - 16.99
+     - 16.99
+     - 17.85
+     - 17.1
    * - out_step_16_32_lsb
-     - 15.29
-     - 15.35
-     - 15.92
-     - 17.22
-     - 15.16
+     - 15.19
+     - 15.09
+     - 15.08
+     - 14.23
+     - 15.01
    * - sum_step_0_16_lsb
-     - 16.27
-     - 16.89
-     - 16.75
-     - 16.81
-     - 16.08
+     - 15.99
+     - 16.52
+     - 16.36
+     - 16.33
+     - 15.82
    * - sum_step_16_32_lsb
-     - 15.88
-     - 15.21
-     - 15.36
-     - 15.29
-     - 16.08
+     - 16.18
+     - 15.59
+     - 15.76
+     - 15.77
+     - 16.38
    * - swing_min_pct
-     - 107.4
+     - 107.5
      - 105.6
      - 109.3
-     - 105.4
-     - 105.9
+     - 101.9
+     - 105.8
    * - duty_min_pct
-     - 46.1
-     - 48.79
-     - 54.51
-     - 54.36
-     - 46.9
+     - 45.65
+     - 48.78
+     - 55.03
+     - 56.74
+     - 46.82
    * - duty_max_pct
-     - 46.17
-     - 48.96
-     - 55.54
-     - 58.42
-     - 47.04
+     - 46.48
+     - 49.06
+     - 55.74
+     - 62.45
+     - 47.32
    * - latch_swing_v
-     - 0.3655
-     - 0.2498
-     - 0.2365
-     - 0.2002
-     - 0.4113
+     - 0.3625
+     - 0.2458
+     - 0.2331
+     - 0.195
+     - 0.4092
    * - divider state held and a carrier at every code
      - pass
      - pass
@@ -512,7 +510,7 @@ The table gives the figures of ``build/crossed/ip_held.sp`` and their verdicts.
      - FAIL
      - FAIL
      - pass
-   * - duty cycle within 50 +- 5 % in the last 0.8 ns
+   * - duty cycle within 50 +- 5 % in the last two periods
      - pass
      - pass
      - FAIL
@@ -525,10 +523,12 @@ The table gives the figures of ``build/crossed/ip_held.sp`` and their verdicts.
 The runs below missed a target or gave no figures.
 
 * Divider at ss_hot_bcs: latch swing about 0.3 V (at least 0.3 V)
+* Interpolator at ss_cold_bcs: unit tails at or above vdsat over the period
 * Interpolator at ss_hot_bcs: unit tails at or above vdsat over the period
 * Interpolator at ss_hot_bcs: driver tails at or above vdsat over the period
+* Bias at ff_hot_1v08: unit-tail line within 2 mV 40 ns after vdd passes 90 %
 * Held codes at ff_hot_1v08: I latch swing in company about 0.3 V (at least 0.3 V)
 * Held codes at ss_cold_bcs: I latch swing in company about 0.3 V (at least 0.3 V)
-* Held codes at ss_cold_bcs: duty cycle within 50 +- 5 % in the last 0.8 ns
+* Held codes at ss_cold_bcs: duty cycle within 50 +- 5 % in the last two periods
 * Held codes at ss_hot_bcs: I latch swing in company about 0.3 V (at least 0.3 V)
-* Held codes at ss_hot_bcs: duty cycle within 50 +- 5 % in the last 0.8 ns
+* Held codes at ss_hot_bcs: duty cycle within 50 +- 5 % in the last two periods

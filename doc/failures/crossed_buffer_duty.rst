@@ -22,6 +22,15 @@ buffer gives 54.8 % at the locked ss_cold and 52.6 to 52.8 % at ss_hot
 (``buf_code-ss_cold_s3duty``, ``buf_code-ss_hot_s3duty``), where the block
 checks had recorded 52.2 to 52.4 % at ss_cold for an earlier buffer.
 
+On the drawn core's extraction (the crossed run of 2026-12-22 on commit d6f22c0, drawn core), the
+held codes read 55.0 to 55.7 % at ss_cold_bcs and 56.7 to 62.4 % at
+ss_hot_bcs over their last two carrier periods, 62.4 % at code 16. At
+ss_hot_bcs the output's fundamental then steps 17.85 and 14.23 LSB over codes
+0, 16 and 32 while the summing node steps 16.33 and 15.77 LSB, so the buffer
+adds a bow of about 1.5 LSB at the middle of the quadrant, where the summing
+node's amplitude is lowest. The output's low level reaches only about 0.15 V
+there.
+
 Cause
 -----
 

@@ -13,6 +13,10 @@ peak over the last 0.8 ns of each run). At the locked ss_hot the same run
 gives 0.264 V (``build/blocks/ip_held-ss_hot_check``). The divider still
 divides, its state holds and the carrier keeps full swing at every crossing.
 
+On the drawn core's extraction (the crossed run of 2026-12-22 on commit d6f22c0, drawn core), the same
+held codes give 0.195 V at ss_hot_bcs, 0.233 V at ss_cold_bcs and 0.246 V at
+ff_hot_1v08, and the divider alone 0.288 V at ss_hot_bcs.
+
 Cause
 -----
 

@@ -15,6 +15,11 @@ worse: 0.147 V against 0.210 V for the unit tails and 0.160 V against
 block checks recorded only ss_cold, where the unit tails reach 0.124 V
 against 0.145 V.
 
+On the drawn core's extraction (the crossed run of 2026-12-22 on commit d6f22c0, drawn core), the unit tails
+reach 0.163 V against 0.210 V and the driver tails 0.181 V against 0.192 V at
+ss_hot_bcs. At ss_cold_bcs the unit tails now reach 0.142 V against 0.144 V,
+a miss of 2 mV that the schematic core did not show.
+
 Cause
 -----
 
