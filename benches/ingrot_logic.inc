@@ -5,8 +5,10 @@
 
 * logic timing
 * tco is the largest clock-to-output delay of sign_i, sign_q and therm,
-* clock tree included, that the logic may have at its slow corner.
-.param tco=0.7n
+* clock tree included, that the logic may have at its slow corner. The
+* routed logic reaches 0.857 ns there, because its clock tree needs three
+* levels under the fanout limit of 8.
+.param tco=0.9n
 .func chain_code(slot) {(37*(slot+128)) % 128}
 
 alogic_in [rst_n upd_clk code6 code5 code4 code3 code2 code1 code0] [d_rst_n d_upd_clk

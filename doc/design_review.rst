@@ -130,8 +130,7 @@ section 3.
      - One clock-to-output limit (``tco``, 0.7 ns, clock tree included) is
        the bridge delay of every bench with the logic in the loop. The flow
        is to be constrained to it at its slow corner.
-     - every transistor bench with the logic; the flow is not built yet and
-       is listed in ``signoff/pending``
+     - every transistor bench with the logic; row ``flow_slack`` (R16)
 
 3. Review of the first chain and the revised plan
 =================================================
@@ -220,3 +219,10 @@ gave them.
      - Phase read from the carrier's fundamental; duty and rising edge
        printed beside.
      - rows ``dnl`` and ``function``; ``tests/test_post.py``
+   * - R16
+     - The routed logic's clock-to-output is 0.857 ns at the slow corner,
+       against the 0.7 ns of tco that the benches gave the register.
+     - moderate
+     - tco raised to 0.9 ns in every bench and in the flow's constraint.
+       Settling then read 3.278 ns at ss_cold (``signoff sim``, 2026-12-22).
+     - rows ``settling`` and ``flow_slack``

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set period        4.0
-set tco           0.7
+set tco           0.9
 set code_launch   1.0
 set reset_release 0.8
 set edge          0.05

@@ -32,18 +32,18 @@ vtrim2 trim2 0 {vdd*bit(trim,2)}
 .tran 1p {stop} 0 4p
 
 * Code 16 and code 48 both hold 32 units on pair B, so only sign_i moves. It
-* switches with a 50 ps edge 0.7 ns after the notional upd_clk sampling edge,
+* switches with a 50 ps edge 0.9 ns after the notional upd_clk sampling edge,
 * the logic's clock-to-output delay.
 .control
 let period = 400p
 let lsb    = period/128
-let change = sample_edge + 0.7n
+let change = sample_edge + 0.9n
 let change_end = change + 50p
 alter @vsign_i[pwl] = [ 0 0 $&change 0 $&change_end $&supply ]
 run
 let period = 400p
 let lsb    = period/128
-let change = sample_edge + 0.7n
+let change = sample_edge + 0.9n
 let half   = supply/2
 
 * Edges from one period before the change to the end

@@ -10,7 +10,7 @@ The logic's stock flow (``flow/run.sh``, run through ``signoff sim`` as the
 ``ingrot_ctrl`` with no routing, DRC, antenna, slew, capacitance or fanout
 violation, but its worst setup slack at the slow corner is -0.157 ns. The path
 ends at a ``therm_n`` output, whose clock-to-output is 0.857 ns against the
-0.7 ns of tco that every transistor bench gives the register. The other
+0.7 ns of tco that every transistor bench then gave the register. The other
 slacks are met: setup 0.318 ns at the fast corner, hold 0.289 and 0.123 ns,
 recovery at least 2.276 ns and removal at least 0.230 ns.
 
@@ -51,10 +51,12 @@ each gave at the slow corner.
 Fix
 ---
 
-Open. The flow's settings cannot close the row, because a legal buffer tree
-alone leaves 0.74 ns. Either the benches take the tco that the logic
-reaches, which adds about 0.16 ns to every settling time (3.058 ns at
-ss_cold would become about 3.22 ns against 3.3 ns) and moves the chain's
-code 0.16 ns closer to the window where its phase is read, or the register
-gets a clock tree built for it, such as an inverter tree or leaf buffers
-driven from the clock pin. Neither was tried.
+tco was raised to 0.9 ns, in the bridges of every transistor bench and in
+the flow's output constraint. The flow then meets every slack, 0.047 ns the
+worst, at the slow corner's setup (``signoff sim``, 2026-12-22). The
+settling row pays for it: 3.278 ns at ss_cold and 3.269 ns at ss_hot
+against 3.3 ns, from 3.058 and 3.024 ns at 0.7 ns (``signoff sim`` of the
+settling bench, 2026-12-22). The chain's function row read 0.776 LSB at
+ss_cold and 1.038 LSB at ss_hot in the same trial. A clock tree built for
+the register (an inverter tree, or leaf buffers driven from the clock pin)
+would return the margin, and was not tried.
