@@ -46,7 +46,7 @@ corners count as closed. The locked corners stay as they are.
      - -40
      - wcs, wcs
 
-Each block's shortest testbench was run on 2026-12-22, on the work tree of commit d6f22c0, with
+Each block's shortest testbench was run on 2026-12-22, on the work tree of commit 0f2091e, with
 ``scripts/blocksim.py`` (one ngspice thread, each deck's own integration settings, two
 processes at a time), in the run folders ``build/blocks/DECK-CORNER_crossed``. CI does
 not repeat these runs.
@@ -338,17 +338,17 @@ The table gives the figures of ``benches/blocks/buf_step.sp`` and their verdicts
      - 3.648
      - 3.566
    * - error_at_target_lsb
-     - 0.0232
-     - 0.0128
+     - -0.0352
+     - -0.0032
+     - 0.0112
      - 0.024
-     - 0.024
-     - 0.0192
+     - -0.0288
    * - settle_1lsb_ns
-     - 2.424
-     - 1.26
-     - 2.282
-     - 2.458
-     - 1.985
+     - 2.422
+     - 1.464
+     - 2.472
+     - 1.49
+     - 2.359
    * - within 0.1 LSB 3.3 ns after the sampling edge
      - pass
      - pass
