@@ -93,3 +93,15 @@ blocks: netlist extracted
 .PHONY: crossed
 crossed: netlist extracted
 	$(PYTHON) scripts/crossed.py
+
+# The logic's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
+# Datasheet curves at typical, from the dnl and settling benches
+.PHONY: datasheet
+datasheet: netlist extracted
+	signoff sim signoff/ingrot.toml dnl --corner tt --out build/signoff/datasheet_dnl
+	signoff sim signoff/ingrot.toml settling --corner tt --out build/signoff/datasheet_settling
+	$(PYTHON) scripts/plot_datasheet.py

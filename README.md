@@ -92,6 +92,9 @@ make demo     # whole chain at typical, all 128 codes, and a plot of phase again
 make check    # tests, then signoff run on each configuration in signoff/ (CI calls this)
 make blocks   # block testbenches at the four corners, into the block figures (not in CI)
 make crossed  # block testbenches at the crossed corners, into "ingrot crossed corners" (not in CI)
+make flow     # the logic's stock OpenROAD flow, into build/flow (CI runs it as the flow bench)
+make datasheet  # dnl and settling at typical, into the datasheet's curves (not in CI)
+python3 -m model.ideal --weights linear  # the phase model's ideal mode
 ```
 
 `signoff` is a tool that this project needs and does not contain. It judges the
@@ -109,9 +112,11 @@ one bench at one corner.
 | `layout/` | drawing script of the interpolator core, its picture, and the extraction's configuration and reduction |
 | `netlist/` | `ingrot_top.spice`, the analog top level |
 | `rtl/` | `ingrot_ctrl.sv`, decoder and retiming register |
-| `benches/` | transistor testbenches, their stimulus and measurement scripts |
+| `flow/` | the logic's stock OpenROAD flow script, its configuration and constraints |
+| `model/` | the phase model: decoder table, ideal mode, and the model from block runs |
+| `benches/` | transistor testbenches, their stimulus and measurement scripts, and the model, logic and flow benches |
 | `benches/blocks/` | block testbenches, run by `scripts/blocksim.py` |
 | `signoff/` | sign-off configuration, locked limits copy and the pending list |
 | `scripts/` | block-bench runner, block checks, integration accuracy, plots and core-minutes |
 | `tests/` | unit tests of the measurements, logic and stimulus |
-| `doc/` | design review, simulation rate, block checks and figures, layout, crossed corners and failure notes |
+| `doc/` | datasheet, design review, phase model, simulation rate, block checks and figures, layout, crossed corners and failure notes |
