@@ -239,18 +239,17 @@ are those of the testbenches.
    * - Logic clock-to-output tco
      -
      -
-     - 0.7
+     - 0.9
      - ns
      - clock tree included
 
 The benches change the code 1 ns after a rising edge of upd_clk, and the
 register samples it on the next rising edge. The settling figures count from
-that sampling edge and hold the logic's clock-to-output at 0.7 ns, so a
-slower register adds its excess to them. The start-up figures count from the
-start of a 10 ns supply ramp, with rst_n released at 90 % of vdd. The logic's stock flow
-gives 0.857 ns at its slow corner (section 8). By that rule its excess of
-0.157 ns would take the worst settling time, 3.058 ns at ss_cold, to about
-3.22 ns. This was not simulated.
+that sampling edge and include the logic's clock-to-output of 0.9 ns, which
+the routed logic meets with 0.047 ns to spare at its slow corner. A register
+with a longer clock-to-output adds its excess to the settling times. The
+start-up figures count from the start of a 10 ns supply ramp, with rst_n
+released at 90 % of vdd.
 
 The figures hold at the four corners in the table below. The specification's
 ranges also allow crossed corners (slow MOS with fast resistors, fast MOS at
@@ -291,12 +290,14 @@ The whole chain was not run at the crossed corners.
 =============================
 
 The table below gives every row of the specification with the figure that
-the sign-off run of ``.ci/run`` on a clean clone of commit 30dc36c measured
-(2026-12-21, started at 23:36). In that run the interpolator core ran as the
+the sign-off run of ``.ci/run`` on a clean clone of commit 923c396 measured
+(2026-12-22, started at 05:58). In that run the interpolator core ran as the
 extraction of its drawn layout, and the divider, selector, buffer and bias ran
 as schematics with estimated wire loads. In the Source column, "extracted
 core" names that mix, "extracted layout" the drawn core alone and "model" the
-phase model. A figure without its corners is the worst over the four corners.
+phase model. "RTL" is the logic in Icarus and "routed logic" the logic after
+the kit's stock OpenROAD flow. A figure without its corners is the worst over
+the four corners.
 The rows trim_step and trim_monotonic are the project's own, and core_dnl
 belongs to the drawn core's own sign-off configuration, whose verdict in that
 run was SIGNOFF PASS. The whole IP's verdict was SIGNOFF OPEN.
@@ -314,13 +315,13 @@ run was SIGNOFF PASS. The whole IP's verdict was SIGNOFF OPEN.
    * - function_tt
      - Phase error over all 128 codes at the 250 MHz update rate, tt, logic in the loop
      - at most 1.5 LSB
-     - 0.811, 0.732, 0.810 and 0.712 LSB in segments 0 to 3
+     - 0.803, 0.721, 0.809 and 0.753 LSB in segments 0 to 3
      - extracted core
      - met
    * - function
      - Phase error over all 128 codes at the 250 MHz update rate, logic in the loop
      - at most 1.5 LSB
-     - worst segment 0.811 LSB (tt), 0.821 (ss_cold), 1.070 (ss_hot), 0.795 (ff_cold)
+     - worst segment 0.809 LSB (tt), 0.776 (ss_cold), 1.038 (ss_hot), 0.800 (ff_cold)
      - extracted core
      - met
    * - swing
@@ -344,13 +345,13 @@ run was SIGNOFF PASS. The whole IP's verdict was SIGNOFF OPEN.
    * - settling
      - Phase within 1 LSB after a full-quadrant code step, six steps, from the sampling edge
      - at most 3.3 ns
-     - 2.595 (tt), 3.058 (ss_cold), 3.024 (ss_hot), 1.956 ns (ff_cold), with tco at 0.7 ns
+     - 2.653 (tt), 3.278 (ss_cold), 3.269 (ss_hot), 2.169 ns (ff_cold), with tco at 0.9 ns
      - extracted core
      - met
    * - startup
      - Supply ramp to a carrier at the commanded phase
      - at most 100 ns
-     - 47.7 (tt), 46.8 (ss_cold), 49.2 (ss_hot), 43.0 ns (ff_cold)
+     - 47.7 (tt), 46.8 (ss_cold), 49.8 (ss_hot), 43.0 ns (ff_cold)
      - extracted core
      - met
    * - quadrature
@@ -386,15 +387,15 @@ run was SIGNOFF PASS. The whole IP's verdict was SIGNOFF OPEN.
    * - inl
      - Phase INL over all 128 codes after trim
      - at most 1.5 LSB
-     - not known
+     - 0.610 (tt), 0.681 (ss_cold), 0.807 (ss_hot), 0.632 LSB (ff_cold)
      - model
-     - not built, open
+     - met
    * - agreement
-     - Model against transistor phase over one quadrant
+     - Model against transistor phase over one quadrant, codes 0 to 32 in steps of 4
      - at most 1 degree
-     - not known
-     - model
-     - not built, open
+     - 0.233 (tt), 0.445 (ss_cold), 0.444 (ss_hot), 0.248 degree (ff_cold)
+     - model against extracted core
+     - met
    * - jitter
      - Integrated additive jitter, 10 kHz to 40 MHz, stretch row
      - at most 150 fs
@@ -404,44 +405,42 @@ run was SIGNOFF PASS. The whole IP's verdict was SIGNOFF OPEN.
    * - logic_bench
      - Decoder and register outputs that differ from the model's table
      - none
-     - figure from the landing run
+     - 0
      - RTL in Icarus
-     - figure from the landing run
+     - met
    * - logic_reset
      - Outputs unknown after reset
      - none
-     - figure from the landing run
+     - 0
      - RTL in Icarus
-     - figure from the landing run
+     - met
    * - flow_violations
      - Routing, DRC and antenna violations of the logic's stock OpenROAD flow
      - none
-     - figure from the landing run
+     - 0
      - OpenROAD flow
-     - figure from the landing run
+     - met
    * - flow_slack
      - Worst setup or hold slack at the slow and fast corners with a 5 % derate
      - at least 0 ns
-     - figure from the landing run
+     - 0.047 ns
      - OpenROAD flow
-     - figure from the landing run
+     - met
 
-The model exists only in its ideal mode ("ingrot phase model", section 1),
-which holds no mismatch, waveform shape or limiter, so the inl and agreement
-rows have no figure. The jitter estimate is not built. The quadrature row
-fails because the buffer amplifies a code-dependent DC at the summing node
-(section 8). A flow run under ``signoff sim`` on 2026-12-22 (work tree of
-commit 0311117) gave a slack of -0.157 ns at the slow corner, and the row
-stands open in the pending list.
+The model is fitted at each corner to eleven held runs of the whole IP and
+gives the phase of all 128 codes at the trim code that it chooses ("ingrot
+phase model", section 4). It holds no mismatch. The jitter estimate is not
+built. The quadrature row fails because the buffer amplifies a
+code-dependent DC at the summing node (section 8).
 
 The dnl and function rows read the phase of the output's fundamental at
 2.5 GHz over whole carrier periods, against the 5 GHz source. At the slow
 corners the output's duty moves with the code, over the dnl bench's quadrant
 from 50.6 to 54.9 % at ss_cold and from 50.2 to 54.5 % at ss_hot (46.4 to
-47.5 % at tt and ff_cold), and up to 55.1 % in the chain at ss_cold. This
+47.5 % at tt and ff_cold), and up to 55.3 % in the chain at ss_cold. This
 moves the rising and falling edges apart and leaves the fundamental in place.
 Read from the rising edges alone, the same run gives a DNL of 2.521 LSB at
-ss_cold and 2.057 LSB at ss_hot and a phase error of up to 1.747 LSB, so a
+ss_cold and 2.057 LSB at ss_hot and a phase error of up to 1.947 LSB, so a
 circuit that uses only the rising edge of out must allow for this.
 
 5. Typical performance curves
@@ -482,9 +481,14 @@ the same step).
 5.3 Phase against code
 ----------------------
 
-The phase and phase error of the whole chain against code are plotted by
-``make demo``. That plot was not made for this edition, so the chain's figures
-stand in section 4 alone.
+The phase of the whole chain at tt against code, and its error against code
+x 2.8125 degrees, are shown below, as ``make demo`` plotted them on
+2026-12-22 from its four chain segments (``signoff sim``, on the sources of
+commit 0f2091e). The segments printed the same phase errors as the sign-off
+run of section 4, 0.721 to 0.809 LSB. Each quadrant carries the same
+bow of about 0.6 LSB, with the table's rounding on top of it.
+
+.. image:: chain_phase.png
 
 5.4 Layout
 ----------

@@ -104,86 +104,109 @@ against 17.6 s on the schematic and 30.2 s with Magic's own netlist of the
 first cut (462 devices) (``build/blocks/hold_*-tt_speed``, 2026-12-21).
 
 The table below gives each bench's runs, core-minutes and longest run in the
-whole ``.ci/run`` of commit 30dc36c on a clean clone with an empty HOME
-(2026-12-21, started at 23:36, 50.4 minutes on this machine's eight cores),
+whole ``.ci/run`` of commit 923c396 on a clean clone with an empty HOME
+(2026-12-22, started at 05:58, 31 minutes on this machine's eight cores),
 read from its run folders by ``scripts/core_minutes.py``, beside the run of
-commit 9725579 (started at 20:12, 53.5 minutes). Both ran the same circuits
-and decks; the later run reads the dnl and chain phases in the carrier's
-fundamental. A clean-clone run of commit f6b3c9d (started at 21:23, 42.3
-minutes), on the circuits and decks of 9725579, took 280.9 core-minutes with
-its longest run 9.1 minutes (dnl). A core-minute here is a minute of one
-ngspice process's wall time, with eight runs side by side.
+commit 30dc36c (2026-12-21, started at 23:36, 50.4 minutes). The circuits are
+those of 30dc36c, with the logic's clock-to-output raised from 0.7 to 0.9 ns
+in every bench. A core-minute here is a minute of one ngspice process's wall
+time, with eight runs side by side. The logic and flow benches write no
+ngspice deck, so their wall time counts as one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Core-minutes, 923c396
+     - Longest run (min), 923c396
      - Core-minutes, 30dc36c
-     - Longest run (min), 30dc36c
-     - Core-minutes, 9725579
    * - chain
      - 16
+     - 60.5
+     - 4.3
      - 135.9
-     - 8.7
-     - 145.1
    * - quadrature
      - 16
+     - 27.0
+     - 1.9
      - 62.6
-     - 4.3
-     - 66.4
    * - dnl
      - 4
+     - 19.1
+     - 5.1
      - 44.5
-     - 11.5
-     - 48.2
+   * - model
+     - 4
+     - 8.9
+     - 2.5
+     - not run
    * - trim
      - 4
+     - 7.6
+     - 2.1
      - 17.8
-     - 4.7
-     - 18.9
    * - settling
      - 4
-     - 17.4
-     - 4.5
+     - 6.9
+     - 1.8
      - 17.4
    * - startup
      - 4
+     - 7.7
+     - 2.1
      - 18.0
-     - 4.7
-     - 18.9
    * - power
      - 1
+     - 0.6
+     - 0.6
      - 1.6
-     - 1.6
+   * - flow (logic's OpenROAD flow, one core)
+     - 1
      - 1.5
-   * - planted circuit fault (settling at four corners)
+     - 1.5
+     - not run
+   * - logic (Icarus)
+     - 1
+     - 0.1
+     - 0.1
+     - not run
+   * - planted fault in the buffer (settling at four corners)
      - 4
+     - 6.7
+     - 1.9
      - 16.7
-     - 4.3
-     - 17.6
+   * - planted fault in the selector (model at four corners)
+     - 4
+     - 8.7
+     - 2.3
+     - not run
+   * - planted fault in the logic (logic bench)
+     - 1
+     - 0.1
+     - 0.1
+     - not run
    * - core (drawn core's own configuration)
      - 4
+     - 9.2
+     - 2.5
      - 22.9
-     - 6.0
-     - 24.4
    * - Total
-     - 57
-     - 337.3
+     - 68
+     - 164.6
      -
-     - 358.4
+     - 337.3
 
-In the run of 30dc36c the spec check of the whole IP took 2298 s and its
-fault 263 s, and the drawn core's configuration 367 s for its four core runs
-(its layout fault is caught by LVS, with no simulation). The count moves
+In the run of 923c396 the spec check of the whole IP took 1124 s and its three
+faults 270 s. The same benches took about half the core-minutes of the run of
+30dc36c (chain 60.5 against 135.9, dnl 19.1 against 44.5), on the same
+circuits and decks but for the clock-to-output. The count moves that much
 with the machine's state: the run of e9f0df8 took 198.8 core-minutes for the
-same benches less trim, and the benches that it shares with the run of
-9725579 took 1.6 to 1.9 times as long there. The total of 337.3 is under the
-plan's cap of 360 core-minutes, and the longest run (dnl, 11.5 minutes) is
-under 15, but the aim of 200 is far off: a machine of two cores would need
-about three hours for the sign-off alone. The run table therefore stays in
-``signoff/pending``. The run of commit e623a73 took 256.3 core-minutes and
-the run of commit fb5bbcd, on the schematics, 241.7 by the same count.
+same benches less trim, and the run of 9725579 took 358.4. The total of
+164.6 is under the aim of 200 core-minutes and the longest run (dnl, 5.1
+minutes) under 15, but the runs of 30dc36c and 9725579 would have missed the
+aim by two thirds, so the run table stays in ``signoff/pending`` until the
+count holds on a slower day.
 
 The earlier whole run (commit dbbf653) took 483.5 core-minutes. The changes
 that brought it down, in the order they were made and measured, are these:
@@ -198,7 +221,7 @@ that brought it down, in the order they were made and measured, are these:
   its trim code 3 or 4 runs when it chooses one of them;
 - the drawn core's extraction reduced to one instance per device.
 
-The chain's 16 runs are 40 % of the total. Each took about 9.1 minutes
+The chain's 16 runs are 37 % of the total. Each took about 9.1 minutes
 for 132 ns at a 6 ps step in the run of 9725579, and its rate follows the number of MOS devices,
 of which the 64 units take 192. Every quadrature sample of this run chose
 trim code 0 or 7, so each ran twelve held codes. A sample within the trim

@@ -6,7 +6,9 @@
 for each bench, the number of runs, their core-minutes and the longest run's
 wall time. A deck run is one ngspice process, from its deck to its last
 file. A command run is timed by each deck that the command wrote, from the
-deck to its log, and its wall time is that of the whole command."""
+deck to its log, and its wall time is that of the whole command. A command
+that writes no ngspice deck (the logic bench in Icarus, the logic's flow on
+one core) counts its wall time as one core."""
 
 import argparse
 import sys
@@ -26,7 +28,7 @@ def command_run(folder):
     core = 0.0
     decks = [deck for deck in folder.glob("*.sp") if deck.name not in ("cells.spice", "header.spice")]
     if not decks:
-        raise SystemExit(f"core_minutes: {folder} holds no deck of its command")
+        return stop - start, stop - start
     for deck in decks:
         log = deck.with_suffix(".log")
         if not log.exists():

@@ -41,6 +41,25 @@ def test_deck_and_command_runs(tmp_path):
     assert rows["total"] == ["3", "22.0"]
 
 
+def test_command_without_deck_counts_its_wall_time(tmp_path):
+    # an Icarus bench of 30 s and a flow of 90 s, each on one core
+    touch(tmp_path / "spec/logic/tt/command.log.cmd", 100)
+    touch(tmp_path / "spec/logic/tt/ctrl_tb.log", 120)
+    touch(tmp_path / "spec/logic/tt/command.log", 130)
+    touch(tmp_path / "spec/flow/tt/command.log.cmd", 200)
+    touch(tmp_path / "spec/flow/tt/command.log", 290)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in done.stdout.splitlines()[1:]}
+    assert rows["spec/logic"] == ["1", "0.5", "0.5"]
+    assert rows["spec/flow"] == ["1", "1.5", "1.5"]
+
+
+def test_command_without_its_log_fails(tmp_path):
+    touch(tmp_path / "spec/flow/tt/command.log.cmd", 200)
+    assert run(tmp_path).returncode != 0
+
+
 def test_command_deck_without_log_fails(tmp_path):
     touch(tmp_path / "spec/dnl/tt/command.log.cmd", 2000)
     touch(tmp_path / "spec/dnl/tt/dnl_0_10.sp", 2010)
