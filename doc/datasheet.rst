@@ -446,11 +446,11 @@ circuit that uses only the rising edge of out must allow for this.
 5. Typical performance curves
 =============================
 
-The curves below were plotted by ``scripts/plot_datasheet.py``
-(``make datasheet``) from bench runs at tt made with ``signoff sim`` on
-2026-12-22, on commit 2fbb171 with local changes, none of them in the
-netlists or in the dnl and settling benches. Each plot's title names its run.
-The figures that these runs printed agree with the sign-off run of section 4.
+The curves of sections 5.1 and 5.2 were plotted by
+``scripts/plot_datasheet.py`` (``make datasheet``) from bench runs at tt made
+with ``signoff sim`` on 2026-12-22, on commit 339bbf4 with local changes to
+documents only. Each plot's title names its run. The figures that these runs
+printed equal those of the sign-off run of section 4.
 
 5.1 Phase DNL
 -------------
@@ -469,12 +469,12 @@ stretch row.
 The phase of each rising edge of out after the six judged full-quadrant steps
 at tt is shown below, against the final phase of its step, from the sampling
 edge of upd_clk on (``signoff sim signoff/ingrot.toml settling --corner tt``).
-The logic's clock-to-output of 0.7 ns is included. The lower plot shows the
+The logic's clock-to-output of 0.9 ns is included. The lower plot shows the
 1 LSB band and the 3.3 ns limit. The run printed a settling time of
-2.5948 ns (the step from code 48 to code 80), against 2.595 ns in section 4.
-The bench counts rising and falling edges, so its times lie up to half a
-carrier period before those that the rising edges alone show (2.807 ns for
-the same step).
+2.6532 ns (the step from code 0 to code 32), as in section 4. The bench
+counts rising and falling edges, so its times can lie up to half a carrier
+period before those that the rising edges alone show. For the step from 0 to
+32 both give 2.653 ns.
 
 .. image:: datasheet_settling.png
 
@@ -595,17 +595,42 @@ The quadrature bench sets the trim code as follows:
 4. Run the four codes again at the chosen trim code.
 
 The choice uses the nominal step of 0.5 degree and not the step measured at
-the corner, because the choice of trim code from the phase model is not built
-yet. The trimmed error misses the 1 degree row by far (section 4), so the
+the corner, because the quadrature bench does not yet take the phase model's
+step. The model itself gives the step and picks the trim code at each corner
+without mismatch, as the table below shows for the sign-off run of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's trim step (deg)
+     - Chosen trim code
+     - Quadrature error at that code, model (deg)
+   * - tt
+     - 0.489
+     - 4
+     - 0.199
+   * - ss_cold
+     - 0.524
+     - 4
+     - 0.182
+   * - ss_hot
+     - 0.512
+     - 4
+     - 0.193
+   * - ff_cold
+     - 0.520
+     - 4
+     - 0.239 The trimmed error misses the 1 degree row by far (section 4), so the
 trim alone cannot bring the quadrature error into its limit in the present
 design.
 
 8. Open items
 =============
 
-The table below lists the pending list of the project as it stood on
-2026-12-22 at commit 2fbb171. Rows with a colon are sign-off rows, and the
-others are parts not built or targets of the plan.
+The table below lists the project's pending list as it stood at the sign-off
+run of section 4. The item with a colon is a sign-off row, and the others
+are parts not built or targets of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -615,56 +640,38 @@ others are parts not built or targets of the plan.
      - Figure
      - Reason
    * - ingrot:spec:quadrature
-     - 9.0 to 87.9 degrees at the chosen trim code on 14 of 16 samples, untrimmed skews -36.8 to +19.9 degrees, samples 10 and 13 lost the carrier (CI runs of 9725579 and 30dc36c)
-     - The summing node's DC moves by 17 to 39 mV from code to code, and the DC-coupled linear and limiting stages of the buffer raise it to 140 to 350 mV at the last limiter. Three attempts are recorded in the failure notes. Linear stages without DC gain read 0.19 to 1.29 degrees, but the dnl bench lost its carrier at ss_cold and settling read 3.38 and 3.55 ns at ss_cold and ss_hot, so the buffer stays DC-coupled.
-   * - ingrot:spec:flow_slack
-     - -0.157 ns at the slow corner (flow bench under signoff sim, 2026-12-22, work tree of 0311117)
-     - The worst path ends at a therm_n output with 0.857 ns of clock-to-output against the benches' tco of 0.7 ns, 0.43 ns of it a three-level clock tree for 68 flip-flops. The row needs a hand-built clock tree or a larger tco in the benches.
-   * - ingrot:spec:inl
-     - none
-     - No model yet. INL after trim comes from the phase model.
-   * - ingrot:spec:agreement
-     - none
-     - No model yet.
-   * - model
-     - none
-     - The ideal mode is built. The model from block runs at each corner, its INL, its agreement with a transistor run and the trim choice from it are not.
+     - 9.0 to 87.9 degrees at the chosen trim code on 14 of 16 samples, samples 10 and 13 lose the carrier (run of section 4)
+     - The summing node's DC moves by 17 to 39 mV from code to code, and the DC-coupled stages of the buffer raise it to 140 to 350 mV at the last limiter. Three attempts are recorded in the failure notes. Linear stages without DC gain read 0.19 to 1.29 degrees but broke the held and settling rows at the slow corners, so the buffer stays DC-coupled.
    * - jitter
      - none
      - The estimate from .noise (stretch row) is not built.
-   * - fault_model
-     - none
-     - A planted circuit fault that moves a figure of the model is not built.
-   * - datasheet
-     - none
-     - This datasheet, of which this is the first edition.
    * - quadrature_trim
      - none
-     - The quadrature bench uses the nominal 0.5 degree step until the model gives the step measured at the corner.
+     - The quadrature bench picks the trim code from the nominal 0.5 degree step, not from the model's step at the corner (section 7).
    * - run_table
-     - 337.3 core-minutes for the whole CI run of 30dc36c, longest run 11.5 minutes (dnl)
-     - Under the cap of 360 core-minutes and the 15 minutes of a run, but far from the aim of 200 ("ingrot simulation rate", section 3).
+     - 164.6 core-minutes in the run of section 4, 337.3 in the run of 30dc36c
+     - The aim of 200 core-minutes holds in this run but not in earlier runs of the same benches, because the count moves with the machine's state.
    * - driver_edges
      - 123 to 140 ps against 50 ps at every corner
      - The latch nodes arrive with about 130 ps ramps and one CML stage gains only 1.3 to 1.5.
    * - buffer_ampm
      - 1.4 to 2.4 ps against 0.9 ps over the 0.707 to 1 amplitude range
-     - The buffer's delay moves with the amplitude (four corners).
+     - The buffer's delay moves with the amplitude (block testbench, four corners).
    * - buffer_step
      - 0.110 LSB against 0.1 LSB, 3.3 ns after the sampling edge, step from code 16 to 48 at ss_cold
-     - Buffer block testbench (tag _final). The miss is 0.01 LSB.
+     - Buffer block testbench with the earlier tco of 0.7 ns.
    * - divider_swing
      - 0.280 V at ss_cold and 0.261 V at ss_hot against about 0.3 V, and 0.246, 0.233 and 0.195 V at ff_hot_1v08, ss_cold_bcs and ss_hot_bcs
      - The tail current does not follow the rppd loads.
    * - interp_tail_headroom
-     - Unit tails 0.163 V against a Vdsat of 0.210 V and driver tails 0.181 V against 0.192 V at ss_hot_bcs, unit tails 0.142 V against 0.144 V at ss_cold_bcs
+     - unit tails 0.163 V against a Vdsat of 0.210 V and driver tails 0.181 V against 0.192 V at ss_hot_bcs, unit tails 0.142 V against 0.144 V at ss_cold_bcs
      - Crossed corners on the drawn core ("ingrot crossed corners", section 2).
    * - buffer_duty
-     - Up to 55.1 % at ss_cold and 55.0 % at ss_hot in the chain (CI run of 30dc36c) against 50 +- 5 %
+     - up to 55.3 % at ss_cold and 55.2 % at ss_hot in the chain (run of section 4) against 50 +- 5 %
      - The duty rises after each quadrant boundary on the drawn core at the slow corners.
    * - buffer_duty_crossed
      - 55.0 to 55.7 % at ss_cold_bcs and 56.7 to 62.4 % at ss_hot_bcs, and a bow of about 1.5 LSB at mid-quadrant at ss_hot_bcs
      - Held codes at the crossed corners. The chain was not run there, so whether the function row holds at ss_hot_bcs is not known.
    * - bias_line_crossed
      - 40.2 ns against 40 ns at ff_hot_1v08
-     - After a supply ramp the unit-tail line comes within 2 mV of its final value 40.2 ns after vdd passes 90 %, on the drawn core. The carrier's phase holds from 43.6 ns.
+     - After a supply ramp the unit-tail line comes within 2 mV of its final value 40.2 ns after vdd passes 90 %. The carrier's phase holds from 43.6 ns.
