@@ -507,8 +507,8 @@ The power bench gave 7.21 mW at tt in the sign-off run of section 4, under the
 20 uA of ibias included.
 
 The split by block in the table below comes from a separate ngspice run made
-for this datasheet on 2026-12-22 at tt, on the same sources as the runs of
-section 5, and not from the power bench. Its deck is the dnl bench's deck of
+for this datasheet on 2026-12-22 at tt, on the work tree of commit 2fbb171,
+whose circuits are those of section 4, and not from the power bench. Its deck is the dnl bench's deck of
 section 5.1 with a 0 V source in each block's supply, and it is not kept in
 the repository. It holds code 0 and code 16 with static register lines and
 averages each current over the last two carrier periods of a 3.5 ns run. The
