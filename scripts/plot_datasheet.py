@@ -147,14 +147,27 @@ def git(*arguments):
 
 def run_name(bench, folder, log):
     """Bench, corner, date of the run's log and the work tree's commit."""
-    stamp = datetime.datetime.fromtimestamp(Path(log).stat().st_mtime)
+    made = Path(log).stat().st_mtime
+    stamp = datetime.datetime.fromtimestamp(made)
     commit = git("rev-parse", "--short", "HEAD")
+    # The title names the commit checked out now, so a run older than it is refused
+    if float(git("log", "-1", "--format=%ct")) > made:
+        raise InputError(f"{log} predates commit {commit}; rerun the {bench} bench (make datasheet)")
     if git("status", "--porcelain"):
         commit += " with local changes"
     return f"{bench} bench, {Path(folder).name}, {stamp:%Y-%m-%d %H:%M}, {commit}"
 
 
 # Plots
+
+def finish(figure, panels, output):
+    for axes in panels:
+        axes.grid(linewidth=0.3)
+        axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
 
 def plot_dnl(dnl, title, output):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
@@ -171,12 +184,7 @@ def plot_dnl(dnl, title, output):
     bottom.set_ylabel("duty (%)")
     bottom.set_xlabel("code")
     bottom.set_xlim(-0.5, 32.5)
-    for axes in (top, bottom):
-        axes.grid(linewidth=0.3)
-        axes.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    plt.close(figure)
+    finish(figure, (top, bottom), output)
 
 
 def plot_settling(steps, title, output):
@@ -196,12 +204,7 @@ def plot_settling(steps, title, output):
     bottom.set_xlim(0, SETTLE_SPAN_NS)
     bottom.set_ylabel("error (LSB)")
     bottom.set_xlabel("time after the sampling edge of upd_clk (ns)")
-    for axes in (top, bottom):
-        axes.grid(linewidth=0.3)
-        axes.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    plt.close(figure)
+    finish(figure, (top, bottom), output)
 
 
 def main():

@@ -2,6 +2,7 @@
 # test_plot_datasheet.py : readers of the datasheet's plot script
 # ---------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -144,3 +145,19 @@ def test_script_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
         plot_datasheet.main()
     assert "cannot read" in str(stop.value)
     assert not list(tmp_path.glob("*.png"))
+
+
+# run names
+
+def test_a_run_older_than_the_commit_is_refused(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("")
+    os.utime(log, (0, 0))
+    with pytest.raises(InputError, match="predates commit"):
+        plot_datasheet.run_name("dnl", tmp_path / "tt", log)
+
+
+def test_a_fresh_run_names_its_corner(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("")
+    assert plot_datasheet.run_name("dnl", tmp_path / "tt", log).startswith("dnl bench, tt, ")
